@@ -1,0 +1,132 @@
+Design review
+=============
+
+This document keeps the project's table of faults found in the design of the LNA and what the project does about each.
+DR-1 to DR-10 are the project's review identifiers for the faults found in the first review of the plan, and new entries continue that numbering as the table grows.
+Where the part that covers a fault is not built yet, its entry names the step of the plan's order of work that builds it and the row of signoff/pending that stays open until then.
+
+First review
+------------
+
+An entry whose cover is a pytest test has no row in signoff/pending, because CI fails on that test directly.
+The paper cited below is "An Ultralow-Power Triaxial MEMS Accelerometer With High-Voltage Biasing and Electrostatic Mismatch Compensation".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 18 10 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Step
+     - Open row
+   * - DR-1
+     - The first noise budget counted the input pair but not the NMOS loads.
+       Sized at gm/ID 12 for 14 nA, each load came to about 0.42/70 µm and added twice the noise power of one input device.
+       The OTA alone then reached 12.6 to 14.1 µV at tt, above the 12 µV limit.
+     - high
+     - The loads are now folding sinks built as stacks of long nfet_01v8 devices of about 170 µm² each, at gm/ID of 8 or less.
+       The tool budgets the thermal and flicker noise of every device from its own tables at every corner.
+     - Per-device noise budget in the sizing report.
+       The noise row at every corner and over mismatch after extraction.
+     - 3 (sizing), 5 (extraction)
+     - lna:spec:noise, lna:spec:noise_mc
+   * - DR-2
+     - The budget referred the noise of the feedback pseudo-resistors through the source capacitance Cs where the series capacitance Cseries applies.
+       It gave 3.6 µV in place of 4.1 µV.
+     - medium
+     - Feedback paths are referred through Cseries and input paths through Cs.
+     - Unit test of the referral equations against a hand calculation.
+     - 3 (sizing)
+     - none (pytest)
+   * - DR-3
+     - Because the input common mode equals the output common mode, a telescopic OTA swings up only to the source-gate voltage of its input pair less two saturation voltages, whatever VCM is.
+       That voltage is 0.38 V at ff_hot, too little for the THD row at 0.8 Vpp.
+       A reduced deck reached 2.2% THD at that corner.
+     - high
+     - The OTA is a folded cascode, whose output swing does not depend on the input common mode.
+       The tool checks headroom at the output peak rather than at VCM.
+     - Headroom section of the sizing report.
+       The THD row at ff_hot.
+     - 3 (sizing and benches), 5 (extraction)
+     - lna:spec:thd, lna:spec:thd_mc
+   * - DR-4
+     - The kit's models do not give the pseudo-resistors a noise that fits their conductance.
+       The junction conductance of about 3.6 TΩ per element is noiseless in BSIM4, while a bare device at ff_hot shows hundreds of times its thermal noise.
+       With the fall of two to three decades that the plan assumed, the pseudo-resistors alone add 25 to 57 µV at the hot corners.
+     - high
+     - The pseudo-resistor study measures the conductance and noise of each candidate stack against 4kT G at every corner.
+       Where the kit leaves a conductance without noise, the noise benches add a stated noise-only injector.
+       Each path must hold about 56 TΩ at ff_hot.
+       If no continuous-time stack can, the fallback is the sample-and-average feedback resistor of the paper, Section IV.
+     - Report of the pseudo-resistor study.
+       Test of the injector against a kT/C hand calculation.
+       The noise row at ss_hot and ff_hot.
+     - 2 (study), 3 (benches), 5 (extraction)
+     - lna:spec:noise
+   * - DR-5
+     - The common-mode loop had neither compensation nor a row of its own.
+       A 4 nA error amplifier driving two load gates of 0.2 pF left about 0.4 degrees of phase margin at tt, and no bench would have shown a common-mode oscillation.
+     - high
+     - CMFB steers only part of each folding sink and is compensated.
+       A cmloop bench measures the common-mode phase margin against a binding row of at least 55 degrees.
+       A power-up transient shows the output common mode settling to VCM.
+     - The cm_pm row at every corner and over mismatch.
+       The power-up bench.
+     - 3 (benches), 5 (extraction)
+     - lna:spec:cm_pm, lna:spec:cm_pm_mc
+   * - DR-6
+     - Thirty-five runs each of THD at 60 s and DR at 120 s took 52 minutes on two cores by themselves, more than the 40 minutes then allowed for the whole sign-off.
+     - high
+     - Each bench has a short form for CI and a long form for characterisation.
+       A short THD run takes at most 20 s.
+       A short DR run takes at most one minute, from one amplitude staircase transient and one noise run.
+       The long forms run once per release outside CI.
+     - Step times in the CI log.
+       Bench run times in the sizing report.
+     - 1 (CI), 3 (benches)
+     - lna:spec:thd, lna:spec:dr
+   * - DR-7
+     - Under a 0.2 V swing at 100 Hz the feedback pseudo-resistor stack rectifies and moves the OTA input common mode by 75 to 124 mV within about 0.3 s.
+       Junction capacitance puts most of the swing across one element.
+     - medium
+     - Each element sits in its own n-well.
+       The pseudo-resistor study measures the DC shift, and the long-form THD runs last long enough to include it.
+     - Geometry test of one n-well per element in lna_pseudores.
+       Report of the pseudo-resistor study.
+       Record of the long-form THD runs.
+     - 1 (cells), 2 (study), 3 (benches)
+     - lna:spec:thd
+   * - DR-8
+     - With the very small current tolerance that the noise runs need, transient runs at ff_hot stopped with "timestep too small".
+     - medium
+     - Operating point, AC and noise runs keep abstol at 1e-17 A, and transient runs use 1e-15 A.
+       A table sweep fails on any point that does not converge.
+     - Test that a short transient at ff_hot completes.
+       Test of a table sweep with one point forced not to converge.
+     - 2 (tables), 3 (benches)
+     - none (pytest)
+   * - DR-9
+     - The plan's bridge formula differed from equation (6) of the paper, Section II-B, by a factor of 3.2 at a Cpar of 0.3 pF.
+     - medium
+     - The plan states how the equation maps onto the bridge, with Cpar counted per proof mass, and the tool holds the formula in one place.
+     - Unit test of the bridge equations against the behavioural deck at one point.
+     - 3 (bridge model)
+     - none (pytest)
+   * - DR-10
+     - A quarter-area input pair raises its own flicker noise but lowers the noise gain by about as much, so the noise row may not catch this planted fault.
+       On the plan's numbers the total stays between 9.3 and 9.5 µV.
+     - medium
+     - None to the design, which is not weakened to make the fault visible.
+       The fault stays as the specification names it and is paired with the predict test on noise density.
+       A miss is listed with its calculation.
+     - The faults check, through the noise row and the predict test.
+     - 4 (predict), 6 (faults)
+     - lna:faults
+
+Second review
+-------------
+
+Cases from the second review are entered below as they are run.

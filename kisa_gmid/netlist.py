@@ -1,0 +1,353 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from kisa_gmid import sizes as sizes_file
+from kisa_gmid.layout.tech import DEVICES, LayoutError, snap
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = ROOT / "xschem"
+RCFILE = SCHEMATICS / "xschemrc"
+
+CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores")
+PORTS = {
+    "lna_input_pair": ["GP", "GN", "DP", "DN", "S", "VSS"],
+    "lna_cap_array": ["INP", "INN", "GP", "GN", "OUTP", "OUTN", "VSS"],
+    "lna_pseudores": ["PA", "PB", "NA", "NB", "VSS"],
+}
+
+# W and L are netlisted as plain micrometres with ten digits, so they may
+# differ from the sizes file only by the printing of them.
+TOLERANCE = 0.0005
+
+# kit model at tt: C = 2 fF/um2 x (w + 0.15)(l + 0.15)
+MIM_DENSITY = 2.0
+MIM_GROWTH = 0.15
+
+TERMINALS = {"pfet_01v8": 4, "nfet_01v8": 4, "cap_mim_m3_1": 2}
+TOKEN = re.compile(r"[A-Za-z_]\w*='[^']*'|\S+")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def mim_side(unit_ff):
+    return snap(math.sqrt(unit_ff / MIM_DENSITY) - MIM_GROWTH)
+
+
+def schematic_sizes(sizes):
+    """Values that the schematics read through lna_size, by key."""
+    pair = sizes["input_pair"]
+    caps = sizes["cap_array"]
+    stack = sizes["pseudores"]
+    side = mim_side(caps["unit_ff"])
+    return {
+        "input_pair.W": pair["w"] / pair["fingers"],
+        "input_pair.L": pair["l"],
+        "input_pair.m": int(pair["fingers"]),
+        "cap_array.W": side,
+        "cap_array.L": side,
+        "cap_array.cin_m": int(caps["cin_units"]),
+        "cap_array.cf_m": int(caps["cf_units"]),
+        "pseudores.W": stack["w"],
+        "pseudores.L": stack["l"],
+    }
+
+
+def sizes_tcl(sizes):
+    lines = ["array unset lna_sizes", "array set lna_sizes {"]
+    for key, value in schematic_sizes(sizes).items():
+        lines.append(f"  {key} {value:.10g}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def expected_devices(sizes):
+    """The devices of each cell as the sizes file asks for them, by instance name."""
+    values = schematic_sizes(sizes)
+    pair_model = DEVICES[sizes["input_pair"]["device"]]["model"]
+    stack_model = DEVICES[sizes["pseudores"]["device"]]["model"]
+    cap_model = "sky130_fd_pr__" + sizes["cap_array"]["unit"]
+
+    def mos(model, nodes, block, m):
+        return {"model": model, "nodes": nodes, "W": values[f"{block}.W"],
+                "L": values[f"{block}.L"], "m": m, "nf": 1}
+
+    def cap(top, bottom, m):
+        return {"model": cap_model, "nodes": [top, bottom], "W": values["cap_array.W"],
+                "L": values["cap_array.L"], "m": m}
+
+    fingers = values["input_pair.m"]
+    input_pair = {
+        "XM1": mos(pair_model, ["DP", "GP", "S", "S"], "input_pair", fingers),
+        "XM2": mos(pair_model, ["DN", "GN", "S", "S"], "input_pair", fingers),
+    }
+
+    cin = values["cap_array.cin_m"]
+    cf = values["cap_array.cf_m"]
+    cap_array = {
+        "XCin_p": cap("GP", "INP", cin),
+        "XCin_n": cap("GN", "INN", cin),
+        "XCf_p": cap("GP", "OUTN", cf),
+        "XCf_n": cap("GN", "OUTP", cf),
+    }
+
+    # elements in the first half of a stack face its left end, the rest its right end
+    elements = int(sizes["pseudores"]["elements"])
+    if elements % 2:
+        raise NetlistError(f"pseudores.elements is {elements}; a mirror-symmetric stack needs an even count")
+    pseudores = {}
+    for stack, first, last in (("P", "PA", "PB"), ("N", "NA", "NB")):
+        nodes = [first] + [f"{stack}{i}" for i in range(1, elements)] + [last]
+        for i in range(1, elements + 1):
+            left, right = nodes[i - 1], nodes[i]
+            if i <= elements // 2:
+                terminals = [right, left, left, left]
+            else:
+                terminals = [left, right, right, right]
+            pseudores[f"XM{stack}{i}"] = mos(stack_model, terminals, "pseudores", 1)
+
+    return {"lna_input_pair": input_pair, "lna_cap_array": cap_array, "lna_pseudores": pseudores}
+
+
+def tcl_quote(text):
+    return '"' + re.sub(r'([\\"$\[\]])', r"\\\1", text) + '"'
+
+
+def run_xschem(cells, out_dir, tcl_file):
+    if shutil.which("xschem") is None:
+        raise NetlistError("xschem is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    kit_rc = Path(pdk_root) / "sky130A/libs.tech/xschem/xschemrc"
+    if not pdk_root or not kit_rc.is_file():
+        raise NetlistError(f"PDK_ROOT must name the kit; no xschemrc at {kit_rc}")
+
+    settings = "; ".join([
+        "set top_is_subckt 1",
+        "set undo_type memory",
+        "set bespice_listen_port {}",
+        f"source {tcl_quote(str(tcl_file))}",
+    ])
+
+    # A home of its own keeps a user's ~/.xschem out of the netlist and gives
+    # xschem the ~/.xschem folder that it needs, also where HOME is empty.
+    with tempfile.TemporaryDirectory(prefix="xschem_home_") as home:
+        Path(home, ".xschem").mkdir()
+        environment = dict(os.environ, HOME=home)
+        for cell in cells:
+            schematic = SCHEMATICS / f"{cell}.sch"
+            if not schematic.is_file():
+                raise NetlistError(f"no schematic at {schematic}")
+            target = out_dir / f"{cell}.spice"
+            target.unlink(missing_ok=True)
+            command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(RCFILE),
+                       "--tcl", settings, "-o", str(out_dir), "-N", target.name, str(schematic)]
+            result = subprocess.run(command, env=environment, cwd=ROOT, capture_output=True,
+                                    text=True, stdin=subprocess.DEVNULL)
+            complaints = [line for line in (result.stdout + result.stderr).splitlines()
+                          if re.search(r"error|lna_size:|not found|cannot|can't", line, re.IGNORECASE)]
+            if result.returncode != 0 or complaints:
+                target.unlink(missing_ok=True)
+                detail = "\n".join(complaints or (result.stdout + result.stderr).splitlines()[-10:])
+                raise NetlistError(f"xschem failed on {schematic.name} (exit {result.returncode})\n{detail}")
+            if not target.is_file() or target.stat().st_size == 0:
+                raise NetlistError(f"xschem wrote no netlist for {cell} at {target}")
+            text = target.read_text()
+            if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
+                raise NetlistError(f"{target} has no .subckt {cell} line")
+            if "IS MISSING" in text:
+                raise NetlistError(f"{target} names a symbol that xschem did not find")
+
+
+def netlist(sizes, out_dir, cells=CELLS):
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tcl_file = out_dir.parent / "sizes.tcl"
+    tcl_file.write_text(sizes_tcl(sizes))
+    run_xschem(cells, out_dir, tcl_file)
+    return tcl_file
+
+
+def statements(path):
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    text = path.read_text()
+    if not text.strip():
+        raise NetlistError(f"{path} is empty")
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{path}:{number}: continuation with no line before it")
+            joined[-1][1] += " " + line[1:].strip()
+            continue
+        joined.append([number, line])
+    return joined
+
+
+def parse_device(path, number, line):
+    where = f"{path}:{number}"
+    if line.count("'") % 2:
+        raise NetlistError(f"{where}: unbalanced quote in {line.split()[0]}")
+    tokens = TOKEN.findall(line)
+    positional, parameters = [], {}
+    for token in tokens:
+        if "=" not in token:
+            if parameters:
+                raise NetlistError(f"{where}: {token!r} follows the parameters")
+            positional.append(token)
+            continue
+        key, value = token.split("=", 1)
+        if not key or not value:
+            raise NetlistError(f"{where}: parameter {token!r} is incomplete")
+        if value.startswith("'") != value.endswith("'") or value == "'":
+            raise NetlistError(f"{where}: parameter {token!r} has an unbalanced quote")
+        if key.lower() in parameters:
+            raise NetlistError(f"{where}: parameter {key} is given twice")
+        parameters[key.lower()] = value
+    if len(positional) < 3:
+        raise NetlistError(f"{where}: {line!r} is not a device line")
+    model = positional[-1]
+    kind = model.removeprefix("sky130_fd_pr__")
+    if kind not in TERMINALS:
+        raise NetlistError(f"{where}: unknown device model {model!r}")
+    nodes = positional[1:-1]
+    if len(nodes) != TERMINALS[kind]:
+        raise NetlistError(f"{where}: {model} needs {TERMINALS[kind]} terminals, {positional[0]} has {len(nodes)}")
+    return {"name": positional[0], "model": model, "nodes": nodes, "parameters": parameters, "line": number}
+
+
+def read_netlist(path):
+    path = Path(path)
+    subckt, ends, devices = [], [], []
+    for number, line in statements(path):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            subckt.append((number, line.split()[1:]))
+        elif word == ".ends":
+            ends.append(number)
+        elif word.startswith("x"):
+            if len(subckt) != 1 or ends:
+                raise NetlistError(f"{path}:{number}: device outside the .subckt")
+            devices.append(parse_device(path, number, line))
+        else:
+            raise NetlistError(f"{path}:{number}: unexpected line {line!r}")
+    if len(subckt) != 1:
+        raise NetlistError(f"{path} has {len(subckt)} .subckt lines, not one")
+    if len(ends) != 1:
+        raise NetlistError(f"{path} has {len(ends)} .ends lines, not one")
+    header = subckt[0][1]
+    if not header:
+        raise NetlistError(f"{path}:{subckt[0][0]}: .subckt has no name")
+    return {"name": header[0], "ports": header[1:], "devices": devices}
+
+
+def plain_number(device, key, problems):
+    value = device["parameters"].get(key.lower())
+    if value is None:
+        problems.append(f"{device['name']} has no {key}")
+        return None
+    if not NUMBER.fullmatch(value):
+        problems.append(f"{device['name']} {key}={value} is not a plain number")
+        return None
+    return float(value)
+
+
+def compare(cell, netlisted, expected):
+    """Every difference between a parsed netlist and the devices that the sizes file asks for."""
+    problems = []
+    if netlisted["name"] != cell:
+        problems.append(f".subckt is named {netlisted['name']}, not {cell}")
+    if netlisted["ports"] != PORTS[cell]:
+        problems.append(f"ports are {' '.join(netlisted['ports'])}, not {' '.join(PORTS[cell])}")
+
+    found = {}
+    for device in netlisted["devices"]:
+        if device["name"] in found:
+            problems.append(f"{device['name']} appears twice")
+        found[device["name"]] = device
+    if len(netlisted["devices"]) != len(expected):
+        problems.append(f"{len(netlisted['devices'])} devices, the sizes ask for {len(expected)}")
+    for name in sorted(set(expected) - set(found)):
+        problems.append(f"{name} is missing")
+    for name in sorted(set(found) - set(expected)):
+        problems.append(f"{name} is not in the sizes")
+
+    for name, want in expected.items():
+        device = found.get(name)
+        if device is None:
+            continue
+        if device["model"] != want["model"]:
+            problems.append(f"{name} is a {device['model']}, not a {want['model']}")
+        if device["nodes"] != want["nodes"]:
+            problems.append(f"{name} connects {' '.join(device['nodes'])}, not {' '.join(want['nodes'])}")
+        for key in ("W", "L"):
+            value = plain_number(device, key, problems)
+            if value is not None and abs(value - want[key]) > TOLERANCE:
+                problems.append(f"{name} {key}={value:g} um, the sizes give {want[key]:g} um")
+        multiplier = plain_number(device, "m", problems)
+        if multiplier is not None and multiplier != want["m"]:
+            problems.append(f"{name} m={multiplier:g}, the sizes give {want['m']}")
+        for alias in ("mult", "MF"):
+            if alias.lower() in device["parameters"]:
+                value = plain_number(device, alias, problems)
+                if value is not None and multiplier is not None and value != multiplier:
+                    problems.append(f"{name} {alias}={value:g} differs from m={multiplier:g}")
+        if "nf" in want:
+            fingers = plain_number(device, "nf", problems)
+            if fingers is not None and fingers != want["nf"]:
+                problems.append(f"{name} nf={fingers:g}; each finger is its own device here, so nf is 1")
+    return problems
+
+
+def check(sizes, out_dir, cells=CELLS):
+    expected = expected_devices(sizes)
+    failures = []
+    for cell in cells:
+        path = Path(out_dir) / f"{cell}.spice"
+        try:
+            problems = compare(cell, read_netlist(path), expected[cell])
+        except NetlistError as error:
+            problems = [str(error)]
+        failures += [f"{cell}: {problem}" for problem in problems]
+    if failures:
+        raise NetlistError("netlists differ from the sizes file\n" + "\n".join(failures))
+    return {cell: len(expected[cell]) for cell in cells}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m kisa_gmid.netlist",
+        description="Netlist the LNA cell schematics with xschem and compare every device with the sizes file.")
+    parser.add_argument("--sizes", default="design/lna.nominal.json", help="sizes file (JSON)")
+    parser.add_argument("--out", default="build/netlist", help="folder for <cell>.spice; sizes.tcl goes beside it")
+    parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS))
+    parser.add_argument("--check-only", action="store_true", help="compare the netlists already in --out")
+    args = parser.parse_args(argv)
+
+    try:
+        sizes = sizes_file.load(args.sizes)
+        if not args.check_only:
+            netlist(sizes, args.out, args.cells)
+        counts = check(sizes, args.out, args.cells)
+    except (NetlistError, LayoutError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    for cell, count in counts.items():
+        print(f"{Path(args.out) / (cell + '.spice')}: {count} devices as in {args.sizes}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
