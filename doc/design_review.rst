@@ -124,9 +124,65 @@ The paper cited below is "An Ultralow-Power Triaxial MEMS Accelerometer With Hig
        A miss is listed with its calculation.
      - The faults check, through the noise row and the predict test.
      - 4 (predict), 6 (faults)
-     - lna:faults
+     - lna:faults:input_pair_quarter_area
 
 Second review
 -------------
 
-Cases from the second review are entered below as they are run.
+The second review read the plan and the specification and raised three cases without simulating them.
+Each was run in the shortest deck that shows it, and all three hold for the plan.
+The decks are in studies/second_review, its run.sh runs them one thread each, and results.md there holds every figure with the deck that made it.
+The runs also showed that the plan's bound on gmin is too loose for the pseudo-resistor nodes, entered as DR-14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 18 10 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+     - Open row
+   * - DR-11
+     - No simulation holds the n-well to substrate diode of a pseudo-resistor element.
+       The pfet model ends at its bulk terminal, and the kit's Magic extraction gives a well only an area capacitance, with no diode.
+       In well_diode.sp the kit's diode of one such well is 331 TΩ at 27 °C and 24.5 GΩ at 100 °C, where it leaks 1.42 pA at 0.7 V and pulls the OTA input of a feedback path to 2 mV.
+       The bare four-element stack is itself only 175 GΩ at ff and 100 °C, so no stack of this kind holds the 56 TΩ of the noise budget above about 40 °C.
+     - high
+     - The pseudo-resistor study, the LNA schematic and the post-extraction benches add the kit's diode sky130_fd_pr__model__parasitic__diode_pd2nw to every pseudo-resistor well, with the drawn area and perimeter, and count its noise.
+       The study decides between wells tied to the stack nodes and other ties, and between a continuous-time stack and the sample-and-average resistor.
+     - Report of the pseudo-resistor study.
+       The noise row at every corner.
+     - 2 (study), 3 (benches), 5 (extraction)
+     - lna:spec:noise
+   * - DR-12
+     - A short THD or DR bench that starts from the quiescent point ends long before rectification in the feedback stacks settles.
+       In rectification.sp the stack with its wells moves a 1 pF node by 0.004 mV in 50 ms and by 86 mV in 200 s at tt and 27 °C, and the steady shift extrapolates to about 0.2 V.
+       The shift is downward, not upward as the case supposed, and the bare stack that the kit simulates today shows almost none of it.
+     - medium
+     - The THD and DR benches start from the large-signal steady state, with initial voltages that give zero mean current in every stack, and their results are held to the binding rows.
+     - The thd and dr rows at every corner.
+     - 2 (study), 3 (benches)
+     - lna:spec:thd, lna:spec:dr
+   * - DR-13
+     - Nothing makes VCM, and the block has no port for it, so a bench would supply an ideal 0.7 V.
+       In common_mode.sp two nfet diodes on VSS give 1.09 V at ss and 0 °C and leave the tail 59 mV.
+       Five identical single-finger pfet_01v8 diodes of 4.5/0.5 µm across VDD, each in its own well, hold 0.720 V at ss 0 °C, tt 27 °C and ff 100 °C and draw at most 0.21 nA.
+     - high
+     - The block makes VCM itself, from a ratioed divider of identical diodes, and its current counts in the iq row.
+       The lna cell in signoff/lna.toml lists the seven ports of the plan, and the LNA schematic of step 3 must match that list.
+     - The iq and cm_pm rows.
+       The port list of the lna cell.
+     - 3 (schematic and benches), 5 (extraction)
+     - lna:spec:iq, lna:spec:cm_pm
+   * - DR-14
+     - The plan allows gmin up to 1e-15 S, but ngspice puts gmin across every junction, and 1e-15 S is a third of the conductance of one pseudo-resistor well at 27 °C.
+       In a first run of rectification.sp it moved the 1 pF node by 0.23 V in 200 s, ten times the leakage of the wells.
+     - medium
+     - signoff/lna.toml sets gmin to 1e-18 S for every simulation, within the plan's bound.
+       The pseudo-resistor study checks that its figures do not move when gmin falls further.
+     - Report of the pseudo-resistor study.
+     - 2 (study)
+     - none yet

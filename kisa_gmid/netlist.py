@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import shutil
@@ -9,7 +8,8 @@ import tempfile
 from pathlib import Path
 
 from kisa_gmid import sizes as sizes_file
-from kisa_gmid.layout.tech import DEVICES, LayoutError, snap
+from kisa_gmid.layout.mim_array import unit_side
+from kisa_gmid.layout.tech import DEVICES, LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "xschem"
@@ -26,10 +26,6 @@ PORTS = {
 # differ from the sizes file only by the printing of them.
 TOLERANCE = 0.0005
 
-# kit model at tt: C = 2 fF/um2 x (w + 0.15)(l + 0.15)
-MIM_DENSITY = 2.0
-MIM_GROWTH = 0.15
-
 TERMINALS = {"pfet_01v8": 4, "nfet_01v8": 4, "cap_mim_m3_1": 2}
 TOKEN = re.compile(r"[A-Za-z_]\w*='[^']*'|\S+")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -39,16 +35,12 @@ class NetlistError(RuntimeError):
     pass
 
 
-def mim_side(unit_ff):
-    return snap(math.sqrt(unit_ff / MIM_DENSITY) - MIM_GROWTH)
-
-
 def schematic_sizes(sizes):
     """Values that the schematics read through lna_size, by key."""
     pair = sizes["input_pair"]
     caps = sizes["cap_array"]
     stack = sizes["pseudores"]
-    side = mim_side(caps["unit_ff"])
+    side = unit_side(caps["unit_ff"])
     return {
         "input_pair.W": pair["w"] / pair["fingers"],
         "input_pair.L": pair["l"],

@@ -141,7 +141,8 @@ def test_broken_centroid_is_seen(tmp_path, monkeypatch):
     {"w": 66.0},
     {"w": 106.4},
     {"w": 106.8},
-    {"l": 0.19},
+    {"w": 106.6},
+    {"l": 0.15},
 ])
 def test_sizes_at_the_limits_build(tmp_path, fields):
     path = write(with_pair(**fields), tmp_path / "pair.gds")
@@ -164,7 +165,6 @@ def test_sizes_at_the_limits_build(tmp_path, fields):
     ({"l": 0}, "l must be positive"),
     ({"l": -0.5}, "l must be positive"),
     ({"l": 0.145}, "below 0.15"),
-    ({"l": 0.185}, "below 0.19"),
     ({"l": 0.5025}, "grid"),
     ({"device": "nokit"}, "unknown device 'nokit'"),
     ({"device": "nfet_01v8"}, "needs a pfet"),

@@ -12,9 +12,6 @@ WIDE_TRACK = 0.4
 WIDE_SPACE = 0.3
 NARROW_TRACK = 0.34
 NARROW_SPACE = 0.2
-# mos_array widens the gate bar of a single dummy finger to the bar height,
-# which reaches into the next finger's poly below this length (poly.2)
-MIN_LENGTH = 0.19
 STRAP = 0.4
 GATE_BUS = 0.3
 GATE_BUS_SPACE = 1.2
@@ -41,10 +38,8 @@ def segment_count(fingers):
 def check(device_name, width, length, fingers):
     """Validate a pair before drawing; returns the finger width and the fingers of a segment.
 
-    The finger width is rounded to 10 nm, which moves it by less than 0.4%,
-    because mos_array centres its contact columns on half the width and an
-    odd multiple of 5 nm leaves cuts 5 nm off size. The length is drawn as
-    given and must lie on the 5 nm grid.
+    The finger width is snapped to the 5 nm grid. The length is drawn as
+    given and must lie on that grid.
     """
     kind = device(device_name)
     if kind["well"] != "nwell":
@@ -56,7 +51,7 @@ def check(device_name, width, length, fingers):
             raise LayoutError(f"{label} must be positive, not {value} um")
     segment = segment_count(fingers)
     fingers = 4 * segment
-    finger_width = snap(width / fingers, 0.01)
+    finger_width = snap(width / fingers)
     if finger_width < MIN_FINGER_WIDTH:
         raise LayoutError(
             f"finger width {width} / {fingers} = {finger_width} um is below {MIN_FINGER_WIDTH} um, "
@@ -65,9 +60,6 @@ def check(device_name, width, length, fingers):
         raise LayoutError(f"l {length} um is not on the 5 nm grid")
     if length < kind["min_l"]:
         raise LayoutError(f"l {length} um is below {kind['min_l']} um")
-    if length < MIN_LENGTH:
-        raise LayoutError(f"l {length} um is below {MIN_LENGTH} um, the least at which the dummies' "
-                          "gate bars keep the poly spacing")
     return finger_width, segment
 
 

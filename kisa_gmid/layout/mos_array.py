@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from kisa_gmid.layout.tech import LayoutError, RULES, box, device, snap
+from kisa_gmid.layout.tech import LayoutError, RULES, box, cut_array, device, snap
 
 DUMMY = "d"
 SOURCE = "S"
@@ -56,29 +56,20 @@ def check_pattern(pattern):
 
 def contact_column(cell, x_centre, y_low, y_high):
     """Diffusion contacts, local interconnect and a metal1 strip over one region."""
-    size = RULES["licon.size"]
-    pitch = size + RULES["licon.space"]
-    span = y_high - y_low - 2 * RULES["licon.diff_enclose_end"]
-    count = max(1, int((span + RULES["licon.space"] + 1e-9) // pitch))
-    first = snap((y_low + y_high) / 2 - (count * pitch - RULES["licon.space"]) / 2)
-    for k in range(count):
-        y = first + k * pitch
-        box(cell, "licon", x_centre - size / 2, y, x_centre + size / 2, y + size)
-    li_low = first - RULES["li.enclose_end"]
-    li_high = first + count * pitch - RULES["licon.space"] + RULES["li.enclose_end"]
+    half = RULES["licon.size"] / 2
+    end = RULES["licon.diff_enclose_end"]
+    licons = cut_array(cell, "licon", x_centre - half, y_low + end, x_centre + half, y_high - end,
+                       RULES["licon.size"], RULES["licon.space"])
+    li_low = licons[1] - RULES["li.enclose_end"]
+    li_high = licons[3] + RULES["li.enclose_end"]
     box(cell, "li", x_centre - RULES["li.width"] / 2, li_low, x_centre + RULES["li.width"] / 2, li_high)
 
-    mcon = RULES["mcon.size"]
-    mcon_pitch = mcon + RULES["mcon.space"]
-    mcon_span = li_high - li_low - 2 * RULES["met1.enclose_mcon_end"]
-    mcon_count = max(1, int((mcon_span + RULES["mcon.space"] + 1e-9) // mcon_pitch))
-    mcon_first = snap((li_low + li_high) / 2 - (mcon_count * mcon_pitch - RULES["mcon.space"]) / 2)
-    for k in range(mcon_count):
-        y = mcon_first + k * mcon_pitch
-        box(cell, "mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
-    low = min(li_low, mcon_first - RULES["met1.enclose_mcon_end"])
-    high = max(li_high, mcon_first + mcon_count * mcon_pitch - RULES["mcon.space"]
-               + RULES["met1.enclose_mcon_end"])
+    half = RULES["mcon.size"] / 2
+    end = RULES["met1.enclose_mcon_end"]
+    mcons = cut_array(cell, "mcon", x_centre - half, li_low + end, x_centre + half, li_high - end,
+                      RULES["mcon.size"], RULES["mcon.space"])
+    low = min(li_low, mcons[1] - end)
+    high = max(li_high, mcons[3] + end)
     box(cell, "met1", x_centre - METAL1_STRIP / 2, low, x_centre + METAL1_STRIP / 2, high)
     return (snap(x_centre - METAL1_STRIP / 2), snap(low), snap(x_centre + METAL1_STRIP / 2), snap(high))
 

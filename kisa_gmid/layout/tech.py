@@ -165,7 +165,10 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def cut_array(cell, name, x1, y1, x2, y2, size, space):
-    """Fill a region with as many square cuts as fit, centred in it."""
+    """Fill a region with as many square cuts as fit, centred in it.
+
+    Returns the rectangle that the cuts cover.
+    """
     count_x = int((x2 - x1 + space + 1e-9) // (size + space))
     count_y = int((y2 - y1 + space + 1e-9) // (size + space))
     if count_x < 1 or count_y < 1:
@@ -178,7 +181,7 @@ def cut_array(cell, name, x1, y1, x2, y2, size, space):
             x = start_x + i * pitch
             y = start_y + j * pitch
             box(cell, name, x, y, x + size, y + size)
-    return count_x * count_y
+    return (start_x, start_y, snap(start_x + count_x * pitch - space), snap(start_y + count_y * pitch - space))
 
 
 def pin(cell, metal, net, x1, y1, x2, y2):

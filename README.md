@@ -63,3 +63,4 @@ CI prints the list after every run.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and what covers each |
+| studies/second_review/results.md | runs of the second review's cases, with the deck behind each figure |
