@@ -3,8 +3,10 @@ SIZES ?= design/lna.nominal.json
 
 .PHONY: all install netlist gds extract signoff test
 
-all: signoff
+all: install signoff
 
+# netlist and gds run the package from this folder without installing it,
+# so a copy of the project (signoff's fault runs) never reinstalls it
 build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	mkdir -p build
@@ -12,10 +14,10 @@ build/installed: pyproject.toml
 
 install: build/installed
 
-netlist: install
+netlist:
 	$(PYTHON) -m kisa_gmid.netlist --sizes $(SIZES) --out build/netlist
 
-gds: install
+gds:
 	$(PYTHON) -m kisa_gmid.layout.build --sizes $(SIZES) --out build/gds
 
 extract: netlist gds
@@ -24,5 +26,5 @@ extract: netlist gds
 signoff: netlist gds
 	signoff run signoff/lna.toml
 
-test: extract
+test: install extract
 	$(PYTHON) -m pytest -q tests
