@@ -143,6 +143,7 @@ def test_broken_centroid_is_seen(tmp_path, monkeypatch):
     {"w": 106.8},
     {"w": 106.6},
     {"l": 0.15},
+    {"l": 0.185},
 ])
 def test_sizes_at_the_limits_build(tmp_path, fields):
     path = write(with_pair(**fields), tmp_path / "pair.gds")

@@ -240,25 +240,16 @@ def tap_contacts(cell, tap_box):
     """Contacts along a tap strip, with local interconnect and metal1 over them."""
     x1, y1, x2, y2 = tap_box
     size = RULES["licon.size"]
-    pitch = size + RULES["licon.space"]
     inset = RULES["licon.tap_enclose_end"]
-    count = max(1, int((x2 - x1 - 2 * inset + RULES["licon.space"] + 1e-9) // pitch))
-    first = snap((x1 + x2) / 2 - (count * pitch - RULES["licon.space"]) / 2)
     y = snap((y1 + y2) / 2 - size / 2)
-    for k in range(count):
-        box(cell, "licon", first + k * pitch, y, first + k * pitch + size, y + size)
-    last = first + count * pitch - RULES["licon.space"]
-    box(cell, "li", first - RULES["li.enclose_end"], y, last + RULES["li.enclose_end"], y + size)
+    licons = cut_array(cell, "licon", x1 + inset, y, x2 - inset, y + size, size, RULES["licon.space"])
+    low = licons[0] - RULES["li.enclose_end"]
+    high = licons[2] + RULES["li.enclose_end"]
+    box(cell, "li", low, y, high, y + size)
 
-    mcon = RULES["mcon.size"]
-    mcon_pitch = mcon + RULES["mcon.space"]
-    low = first - RULES["li.enclose_end"]
-    high = last + RULES["li.enclose_end"]
-    mcon_count = max(1, int((high - low - 2 * RULES["met1.enclose_mcon_end"] + RULES["mcon.space"] + 1e-9)
-                            // mcon_pitch))
-    mcon_first = snap((low + high) / 2 - (mcon_count * mcon_pitch - RULES["mcon.space"]) / 2)
-    for k in range(mcon_count):
-        box(cell, "mcon", mcon_first + k * mcon_pitch, y, mcon_first + k * mcon_pitch + mcon, y + mcon)
+    end = RULES["met1.enclose_mcon_end"]
+    cut_array(cell, "mcon", low + end, y, high - end, y + RULES["mcon.size"],
+              RULES["mcon.size"], RULES["mcon.space"])
     edge = RULES["met1.enclose_mcon"]
     strip = (snap(low), snap(y - edge), snap(high), snap(y + size + edge))
     box(cell, "met1", *strip)
