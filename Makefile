@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIZES ?= design/lna.nominal.json
 
-.PHONY: all install netlist gds extract signoff test
+.PHONY: all install netlist gds extract tables tables-check signoff test
 
 all: install signoff
 
@@ -23,8 +23,20 @@ gds:
 extract: netlist gds
 	signoff extract signoff/lna.toml lna_cap_array
 
+# the tables are rebuilt when the sweep or the corners change
+build/tables/built: kisa_gmid/tables/sweep.py kisa_gmid/spice.py kisa_gmid/corners.py signoff/lna.limits.toml | build/installed
+	$(PYTHON) -m kisa_gmid.tables --out build/tables --plots build/plots
+	touch $@
+
+tables: build/tables/built
+
+# the tables against a second simulation, on the tables already built; run
+# from this folder so that a copy of the project checks its own lookup
+tables-check:
+	$(PYTHON) -m pytest -q tests/test_tables_second_source.py
+
 signoff: netlist gds
 	signoff run signoff/lna.toml
 
-test: install extract
+test: install extract tables
 	$(PYTHON) -m pytest -q tests

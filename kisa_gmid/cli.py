@@ -3,6 +3,7 @@ import sys
 COMMANDS = {
     "layout": "kisa_gmid.layout.build",
     "netlist": "kisa_gmid.netlist",
+    "tables": "kisa_gmid.tables.sweep",
 }
 
 

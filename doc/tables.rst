@@ -1,0 +1,175 @@
+Device tables
+=============
+
+The device tables hold what the sizing step needs of nfet_01v8 and pfet_01v8 as the kit's BSIM4 models give it, at every corner of the specification and at tt at the temperatures of the cold and hot corners.
+The sizing reads them through one lookup function and never runs a simulator itself.
+
+Design
+------
+
+Each table is one ngspice run of one device at one corner.
+The run places one finger of every length side by side on shared terminals, so that one operating point serves all lengths, and reads each device's own values and noise contributions at every point of the grid.
+Every finger is drawn with the junctions that a lone laid-out finger has, with the outer diffusion of the mos_array primitive on both sides, because the junctions set the behaviour of a device that is off.
+
+.. list-table:: Grid
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Axis
+     - Values
+     - Unit
+   * - Width
+     - 4.5, the finger of the input pair
+     - µm
+   * - Junctions
+     - AD = AS = 0.29 W, PD = PS = 2 (W + 0.29)
+     - µm², µm
+   * - L
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8, 11, 16
+     - µm
+   * - \|VGS\|
+     - 0 to 1.8 in steps of 0.02
+     - V
+   * - \|VDS\|
+     - 0.05, 0.1, 0.2, 0.4, 0.9, 1.5
+     - V
+   * - \|VSB\|
+     - 0, 0.25, 0.5
+     - V
+   * - Noise frequency
+     - 2, 20, 200
+     - Hz
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Table corner
+     - Process
+     - Temperature (°C)
+   * - tt
+     - tt
+     - 27
+   * - ss_cold
+     - ss
+     - 0
+   * - ss_hot
+     - ss
+     - 100
+   * - ff_cold
+     - ff
+     - 0
+   * - ff_hot
+     - ff
+     - 100
+   * - tt_cold
+     - tt
+     - 0
+   * - tt_hot
+     - tt
+     - 100
+
+The first five are read from the locked limits file, so a corner added there is swept without a change to the code.
+Every run uses the operating-point and noise settings of the plan, abstol 1e-17 A, gmin 1e-18 S and reltol 1e-4.
+
+Quantities
+----------
+
+All voltages and currents are magnitudes in the sense of the device, so a pfet table reads like an nfet table.
+Currents, conductances, capacitances and noise densities belong to one finger of the table width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Name
+     - Meaning
+     - Unit
+   * - id
+     - drain current
+     - A
+   * - gm, gds, gmb
+     - transconductance, output conductance, body transconductance
+     - S
+   * - cgg, cdd
+     - gate and drain capacitance
+     - F
+   * - cgs, cgd
+     - -dQg/dVs and -dQg/dVd, positive for a normal device
+     - F
+   * - vth, vdsat
+     - threshold and saturation voltage
+     - V
+   * - thermal_2hz, thermal_20hz, thermal_200hz
+     - channel thermal noise of the drain current
+     - A²/Hz
+   * - flicker_2hz, flicker_20hz, flicker_200hz
+     - flicker noise of the drain current
+     - A²/Hz
+   * - gm_id, gm_gds, ft, id_w
+     - gm/ID, gm/gds, gm/(2π cgg) and ID/W, derived
+     - S/A, 1, Hz, A/µm
+   * - flicker_exponent
+     - slope of the flicker density between 2 Hz and 200 Hz, derived
+     - 1
+
+The noise densities come from ngspice's own contributions of each device, the channel term and the flicker term, so the flicker slope of the models is kept.
+At tt and \|VDS\| = 0.4 V the nfet_01v8 flicker density falls as 1/f^0.84 at L = 4 µm and gm/ID 8 S/A, and the pfet_01v8 density as 1/f at L = 0.5 µm and gm/ID 20 S/A, read with the lookup below.
+
+Building the tables
+-------------------
+
+``make tables`` or ``kisa-gmid tables`` sweeps both devices at all seven corners, one ngspice run on one thread per worker and one run folder per run, and writes build/tables/DEVICE_CORNER.npz.
+It prints a line as each run ends and then writes eight plots to build/plots, gm/ID against ID/W and gm/gds, fT and the flicker density at 20 Hz against gm/ID, one curve per length, at tt with \|VDS\| = 0.4 V and \|VSB\| = 0.
+``--jobs`` sets the number of runs at once, all cores by default.
+
+The full set took 187 s with two workers held to two of this machine's eight cores by ``taskset -c 0,1``, while other simulations ran on the remaining cores.
+Each run takes about 25 s, of which about 4 s load the kit's models.
+
+A sweep fails as a whole when any point fails.
+Every point must print its noise analysis, every value must be present once and finite, and the log must hold no error and no sign of ngspice's fallback to a transient operating point, which reports success after gmin and source stepping have failed.
+No table is written for a run that fails, and the lookup never interpolates across a missing point.
+
+Lookup
+------
+
+``kisa_gmid.tables.lookup(device, quantity, *, corner, L, gm_id=None, vgs=None, vds, vsb=0.0)`` returns one quantity at one bias, given by exactly one of vgs and gm_id.
+It interpolates between the grid points and never extrapolates.
+A request outside the table, an unknown device, corner or quantity, and a missing or garbled table file each raise ``TableError`` with the reason and, for names, the list of what exists.
+
+Length is interpolated in its logarithm.
+Current, the conductances and the noise densities are interpolated in their logarithm along every axis, because they move exponentially with VGS in weak inversion, and the other quantities linearly.
+
+A gm/ID request is answered on the branch above the gm/ID peak.
+Below the peak, leakage makes gm/ID fall again and a value there would have two biases.
+Above it, the pfet_01v8 models show a second hump between about 1e-9 and 1e-6 A/µm, where a gm/ID near 17 S/A has up to three biases, and the lookup takes the lowest, the first crossing going up from the peak.
+
+Peak gm/ID at \|VDS\| = 0.4 V and \|VSB\| = 0, read from the tables of one ``make tables`` run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Corner
+     - nfet, L = 0.5 µm
+     - nfet, L = 4 µm
+     - pfet, L = 0.5 µm
+     - pfet, L = 4 µm
+   * - tt
+     - 27.0
+     - 27.1
+     - 30.6
+     - 30.8
+   * - ss_cold, ff_cold, tt_cold
+     - 29.6 to 29.7
+     - 29.8
+     - 33.6
+     - 33.9
+   * - ss_hot, ff_hot, tt_hot
+     - 21.6 to 21.7
+     - 21.8
+     - 24.6
+     - 24.8
+
+The plan's gm/ID of 25 S/A for the input pair cannot be reached at 100 °C, where the weak-inversion limit of the pfet is about 24.7 S/A.
+The sizing must ask for less there or take the weak-inversion limit as its figure.

@@ -1,0 +1,5 @@
+import sys
+
+from kisa_gmid.tables.sweep import main
+
+sys.exit(main())

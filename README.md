@@ -4,8 +4,9 @@ kisa-gmid is a gm/ID sizing tool for nanowatt readout amplifiers on the SKY130 1
 Its first block is the capacitively coupled low-noise amplifier (LNA) of the high-voltage-biased MEMS accelerometer described in "An Ultralow-Power Triaxial MEMS Accelerometer With High-Voltage Biasing and Electrostatic Mismatch Compensation".
 The tool counts only when an LNA that it sized is laid out, clean in DRC and LVS, and within its specification after extraction over corners and mismatch.
 
-The first three LNA cells are built now, from the project's own layout primitives and at the nominal sizes of the plan.
-The device tables, the sizing, the whole LNA and its benches come later.
+The first three LNA cells are built, from the project's own layout primitives and at the nominal sizes of the plan.
+The gm/ID tables of both devices and the pseudo-resistor study are built too.
+The sizing, the whole LNA and its benches come later.
 
 ## Set-up
 
@@ -14,7 +15,8 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python package, netlists every schematic, draws every layout, then runs `signoff run signoff/lna.toml` |
-| `make test` | installs the package, builds the netlists, layouts and the extracted capacitor array, then runs pytest |
+| `make tables` | sweeps both devices at every corner into gm/ID tables and plots them |
+| `make test` | installs the package, builds the netlists, layouts, the extracted capacitor array and the tables, then runs pytest |
 
 The project needs these tools on the path, with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
 
@@ -26,7 +28,7 @@ The project needs these tools on the path, with the SKY130 PDK (sky130A) under `
 | Magic 8.3 and netgen | extraction and LVS, called by `signoff` |
 | KLayout | the `klayout.db` Python module draws every layout; the kit's KLayout DRC deck is run by `signoff` |
 
-The Python package needs Python 3.11 and installs numpy, scipy, sympy, lcapy, spicelib and klayout from PyPI, with pytest for the tests.
+The Python package needs Python 3.11 and installs numpy, scipy, sympy, lcapy, spicelib, klayout and matplotlib from PyPI, with pytest for the tests.
 Every package that the plan names is served there, so none is replaced.
 
 ## Outputs
@@ -36,6 +38,8 @@ Every package that the plan names is served there, so none is replaced.
 | build/netlist/CELL.spice | xschem netlist of each cell, with sizes from the sizes file |
 | build/gds/CELL.gds | layout of each cell |
 | build/extracted/lna_cap_array.spice | extracted capacitor array, for the capacitance hand check |
+| build/tables/DEVICE_CORNER.npz | gm/ID table of nfet_01v8 or pfet_01v8 at one corner |
+| build/plots/*.png | gm/ID, gm/gds, fT and flicker plots of the tables at tt |
 | build/signoff/lna/ | the sign-off report and the logs of every tool |
 
 The sizes come from design/lna.nominal.json, the nominal sizing table of the plan.
@@ -63,4 +67,6 @@ CI prints the list after every run.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and what covers each |
+| doc/tables.rst | the gm/ID tables, their grid and conventions, and the lookup |
+| doc/pseudores.rst | the pseudo-resistor study and the path chosen for the LNA |
 | studies/second_review/results.md | runs of the second review's cases, with the deck behind each figure |
