@@ -14,6 +14,6 @@ def test_there_are_fault_patches():
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_fault_patch_says_so_and_applies(patch):
     assert patch.read_text().startswith("Deliberate test bug")
-    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)], cwd=ROOT,
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "--silent", "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -55,17 +55,15 @@ class Table:
             bracket(self.axes["vds"], vds, "vds"),
         ]
         data = self.quantities[quantity]
-        logarithmic = is_logarithmic(quantity)
-        result = 0.0
-        corners = []
+        terms = []
         for i, wi in ((weights[0][0], 1 - weights[0][2]), (weights[0][1], weights[0][2])):
             for j, wj in ((weights[1][0], 1 - weights[1][2]), (weights[1][1], weights[1][2])):
                 for k, wk in ((weights[2][0], 1 - weights[2][2]), (weights[2][1], weights[2][2])):
-                    corners.append((data[i, j, k], wi * wj * wk))
-        if logarithmic and all(np.all(values > 0) for values, _ in corners):
-            result = np.exp(sum(weight * np.log(values) for values, weight in corners))
+                    terms.append((data[i, j, k], wi * wj * wk))
+        if is_logarithmic(quantity) and all(np.all(values > 0) for values, _ in terms):
+            result = np.exp(sum(weight * np.log(values) for values, weight in terms))
         else:
-            result = sum(weight * values for values, weight in corners)
+            result = sum(weight * values for values, weight in terms)
         return np.asarray(result, dtype=float)
 
     def _derived(self, quantity, length, vds, vsb):
