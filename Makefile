@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIZES ?= design/lna.nominal.json
 
-.PHONY: all install netlist gds extract tables tables-check signoff test
+.PHONY: all install netlist gds extract tables tables-check pseudores signoff test
 
 all: install signoff
 
@@ -34,6 +34,9 @@ tables: build/tables/built
 # from this folder so that a copy of the project checks its own lookup
 tables-check:
 	$(PYTHON) -m pytest -q tests/test_tables_second_source.py
+
+pseudores: | build/installed
+	$(PYTHON) -m kisa_gmid.pseudores --out build/pseudores
 
 signoff: netlist gds
 	signoff run signoff/lna.toml

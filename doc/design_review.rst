@@ -61,10 +61,12 @@ The paper cited below is "An Ultralow-Power Triaxial MEMS Accelerometer With Hig
        Where the kit leaves a conductance without noise, the noise benches add a stated noise-only injector.
        Each path must hold about 56 TΩ at ff_hot.
        If no continuous-time stack can, the fallback is the sample-and-average feedback resistor of the paper, Section IV.
-     - Report of the pseudo-resistor study.
-       Test of the injector against a kT/C hand calculation.
+     - The document "Pseudo-resistor study" gives every candidate path's conductance and the kit's noise against 4kT G at every corner.
+       The kit gives the paths that the plan allows at most 1.2e-7 of 4kT G, so the injectors carry all of their noise.
+       No path holds 56 TΩ at ss_hot or ff_hot, and the best that the plan allows holds 43.7 GΩ there, the node's own p+ diffusion.
+       The injector is a bench subcircuit, and a test holds its noise on a capacitor to kT/C by hand within 3%; the run came within 0.06% in power.
        The noise row at ss_hot and ff_hot.
-     - 2 (study), 3 (benches), 5 (extraction)
+     - 2 (study, done), 3 (benches), 5 (extraction)
      - lna:spec:noise
    * - DR-5
      - The common-mode loop had neither compensation nor a row of its own.
@@ -95,18 +97,21 @@ The paper cited below is "An Ultralow-Power Triaxial MEMS Accelerometer With Hig
      - Each element sits in its own n-well.
        The pseudo-resistor study measures the DC shift, and the long-form THD runs last long enough to include it.
      - Geometry test of one n-well per element in lna_pseudores.
-       Report of the pseudo-resistor study.
+       The document "DC shift of the OTA input under a 0.2 V swing" holds 200 s transients of a 0.63 pF OTA input at tt 27 °C, ff 100 °C and ss 0 °C.
+       With the wells on the element nodes the input moves by -113 mV in 200 s at tt, -88 mV of it from rectification, and at ff 100 °C the wells pull it to 2.5 mV with or without the swing.
+       With the wells on VCM no shift is resolved down to 2 µV, but then the stack carries no DC (DR-19).
        Record of the long-form THD runs.
-     - 1 (cells), 2 (study), 3 (benches)
+     - 1 (cells), 2 (study, done), 3 (benches)
      - lna:spec:thd
    * - DR-8
      - With the very small current tolerance that the noise runs need, transient runs at ff_hot stopped with "timestep too small".
      - medium
      - Operating point, AC and noise runs keep abstol at 1e-17 A, and transient runs use 1e-15 A.
        A table sweep fails on any point that does not converge.
-     - Test that a short transient at ff_hot completes.
-       Test of a table sweep with one point forced not to converge.
-     - 2 (tables), 3 (benches)
+     - Test that a 20 ms transient of a feedback stack at ff_hot with abstol 1e-15 reaches its stop time.
+       Tests that a table sweep fails when ngspice falls back to a transient operating point and when one point's noise analysis did not run.
+       The failure itself did not come back: the same transient at abstol 1e-17 reached 20 ms in 211 points, so the circuit that stopped in review is not known here.
+     - 2 (tables, done), 3 (benches)
      - none (pytest)
    * - DR-9
      - The plan's bridge formula differed from equation (6) of the paper, Section II-B, by a factor of 3.2 at a Cpar of 0.3 pF.
@@ -183,6 +188,128 @@ The runs also showed that the plan's bound on gmin is too loose for the pseudo-r
      - medium
      - signoff/lna.toml sets gmin to 1e-18 S for every simulation, within the plan's bound.
        The pseudo-resistor study checks that its figures do not move when gmin falls further.
-     - Report of the pseudo-resistor study.
-     - 2 (study)
-     - none yet
+     - The document "Pseudo-resistor study", section gmin check: from 1e-18 S to 1e-21 S the conductance of the recommended paths moves by -0.007% at tt, 0.000% at ff_hot and -0.20% at ss_cold.
+     - 2 (study, done)
+     - none
+
+Review of the revised plan
+--------------------------
+
+After the first cells were built, the plan was revised for the VCM divider, the well ties of the pseudo-resistors, the junction noise floor of the hot corners, the noise-only injectors and gmin.
+The review of the revised plan read it with the earlier findings and ran small decks with an ideal OTA around real pseudo-resistor stacks and the real divider.
+Its entries continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 18 10 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Step
+     - Open row
+   * - DR-15
+     - With the wells of the feedback stacks tied to the OTA outputs, the diffusion on the OTA input sits in a well that swings 0.2 V below it on every cycle.
+       THD at 0.8 Vpp was 4.07% at ss and ff at 100 °C and 0.85% at ff and 80 °C, against 0.010% and 0.005% with the wells on the real VCM divider.
+     - high
+     - The wells of the feedback stacks are tied to VCM and those of the input stacks to VSS.
+       The high-pass corner at 100 °C then comes from the stack alone, about 18 Hz.
+       VCM carries eight wells and moves by about 10 mV at ss_hot.
+     - The well ties of the LNA schematic.
+       The thd row at ss_hot and ff_hot.
+     - 3 (schematic and benches), 5 (extraction)
+     - lna:spec:thd
+   * - DR-16
+     - Diode replicas sized like the devices that they bias cannot bias the NMOS cascode.
+       A sink stack of 160 µm² at 14 nA needs 0.16 V to 0.20 V for 98% of its current at the five corners, a cascode diode replica leaves it 0.02 V, and a sink replica under the cascode replica lifts the output floor to 0.74 V to 0.82 V, above VCM.
+     - high
+     - A wide-swing cascode bias puts each cascode gate at its own VGS plus the saturation voltage of the source below it.
+       The sizing report checks the VDS of every current source against its 98% point at the output peak at every corner, PMOS sources included.
+     - The sizing report and its test with a case just past the 98% point.
+       The thd and iq rows at every corner.
+     - 3 (sizing and benches)
+     - lna:spec:thd, lna:spec:iq
+   * - DR-17
+     - The junction floor was worked out for one node, but all four high-impedance nodes carry a junction, so the floor is 1.81 times larger.
+       It is 5.2 µV at 27 °C, 8.5 µV at 35 °C and 11.4 µV at 40 °C, so the noise row is lost near 35 °C.
+       The tt budget cannot hold 100 TΩ paths, because one junction is 62.6 TΩ at 27 °C, and the tt total is at least 10.0 µV.
+     - medium
+     - The budget sums all four nodes, the limit is stated as about 35 °C, and the tt total is 10.0 µV with 17% margin.
+     - A hand calculation of the floor against the noise bench at 100 °C, within 20%.
+       The noise row at every corner.
+     - 2 (study), 3 (benches)
+     - lna:spec:noise
+   * - DR-18
+     - When every stepping method fails, ngspice falls back to a transient operating point and reports success.
+       The divider with four wells at ss and 27 °C gave VCM at 0.102 V in place of 0.720 V with exit code 0.
+     - medium
+     - reltol is fixed for every bench, the divider nodes get a .nodeset, and a run that falls back fails.
+       The op bench prints VCM.
+     - The project's ngspice runner fails on the fallback, and a test forces the fallback in a table sweep, which must fail.
+       A test that runs the failing divider case and must fail or give VCM within 10 mV of 0.4 VDD.
+       The VCM figure of the op bench.
+     - 2 (runner), 3 (benches)
+     - lna:spec:iq
+
+Pseudo-resistor study
+---------------------
+
+The runs of step 2 found one more fault in the plan.
+Its figures come from the documents "DC shift of the OTA input under a 0.2 V swing" and "Pseudo-resistor study".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 18 10 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+     - Open row
+   * - DR-19
+     - With the wells of a feedback stack on VCM, the stack no longer carries DC from the OTA output to the OTA input.
+       A diode-connected element's channel at zero bias is 18.4 PΩ at tt and 27 °C and 18.1 TΩ at ff and 100 °C, while one p+ diffusion into its well is 63.4 TΩ and 43.7 GΩ.
+       The stack as first drawn conducts through the junctions that bridge each element, with a DC transfer of 1.000 from output to input at ff and 100 °C.
+       With the wells on VCM those junctions go to VCM, the transfer falls to 5e-8 for four elements and 8e-8 for eight, and the conductance seen at the OTA input is its own diffusion to VCM.
+       The differential output DC is then held by no feedback, and the plan's 18 Hz high-pass corner at 100 °C belongs to the stack as first drawn.
+     - high
+     - The pseudo-resistor study tabulates the DC transfer of every feedback path, and the path chosen for the LNA must carry DC at every corner.
+       The plan's well ties and pseudo-resistor need a revision, which is outside this project's files.
+     - The DC transfer column of the pseudo-resistor study.
+       The op bench's output common mode and differential output DC, and the thd row at every corner.
+     - 2 (study), 3 (benches)
+     - lna:spec:thd, lna:spec:pm
+
+Noise row at the hot corners
+----------------------------
+
+The plan expects the noise row to be out of reach at ss_hot and ff_hot with this sensor.
+A release needs the analysis below and three recorded attempts.
+
+Analysis
+~~~~~~~~
+
+Every DC path into an OTA input or a proof mass ends in at least one junction, so each of the four high-impedance nodes carries at least one p+ diffusion of 0.122 µm² and 1.42 µm.
+The pseudo-resistor study measures that diffusion at 43.7 GΩ at zero bias at 100 °C, at ss and at ff alike, because no corner changes the kit's junction current.
+Its 4kT G noise over 5 Hz to 200 Hz, referred to VIN as the plan refers it, is 4kT G (1/5 Hz - 1/200 Hz) / (4π² C²).
+At 373.15 K that is 120.7 µVrms through Cseries = 0.4 pF for an OTA input and 96.5 µVrms through Cs = 0.5 pF for a proof mass.
+The four nodes together give 219 µVrms against the 12 µVrms of the row, before any noise of the OTA.
+To meet the row beside the OTA's 8.5 µVrms, each node would need about 29 TΩ, and by the plan's figures a smallest diffusion falls below that between 27 °C (63 TΩ) and 40 °C (14 TΩ).
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - What was tried
+     - Best figure at ff_hot
+   * - 1
+     - The pseudo-resistor study of step 2, 128 candidate paths of pfet_01v8 and nfet_01v8 elements at three lengths, two to eight elements, diode-connected or gate-biased, with the wells on the element nodes or on the fixed end.
+     - 43.7 GΩ on each node for the paths that the plan allows, 219 µVrms from the four nodes by 4kT G; no path holds 56 TΩ at ss_hot or ff_hot.

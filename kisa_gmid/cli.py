@@ -4,6 +4,7 @@ COMMANDS = {
     "layout": "kisa_gmid.layout.build",
     "netlist": "kisa_gmid.netlist",
     "tables": "kisa_gmid.tables.sweep",
+    "pseudores": "kisa_gmid.pseudores.report",
 }
 
 
