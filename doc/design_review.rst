@@ -62,7 +62,7 @@ The paper cited below is "An Ultralow-Power Triaxial MEMS Accelerometer With Hig
        Each path must hold about 56 TΩ at ff_hot.
        If no continuous-time stack can, the fallback is the sample-and-average feedback resistor of the paper, Section IV.
      - The document "Pseudo-resistor study" gives every candidate path's conductance and the kit's noise against 4kT G at every corner.
-       The kit gives the paths that the plan allows at most 1.2e-7 of 4kT G, so the injectors carry all of their noise.
+       The kit gives the diode-connected and off paths with their wells on the fixed end at most 1.6e-5 of 4kT G, and the chosen gate-biased feedback path 9e-4 at tt, so the injectors carry nearly all of their noise.
        No path holds 56 TΩ at ss_hot or ff_hot, and the best that the plan allows holds 43.7 GΩ there, the node's own p+ diffusion.
        The injector is a bench subcircuit, and a test holds its noise on a capacitor to kT/C by hand within 3%; the run came within 0.06% in power.
        The noise row at ss_hot and ff_hot.
@@ -273,14 +273,15 @@ Its figures come from the documents "DC shift of the OTA input under a 0.2 V swi
    * - DR-19
      - With the wells of a feedback stack on VCM, the stack no longer carries DC from the OTA output to the OTA input.
        A diode-connected element's channel at zero bias is 18.4 PΩ at tt and 27 °C and 18.1 TΩ at ff and 100 °C, while one p+ diffusion into its well is 63.4 TΩ and 43.7 GΩ.
-       The stack as first drawn conducts through the junctions that bridge each element, with a DC transfer of 1.000 from output to input at ff and 100 °C.
-       With the wells on VCM those junctions go to VCM, the transfer falls to 5e-8 for four elements and 8e-8 for eight, and the conductance seen at the OTA input is its own diffusion to VCM.
+       The stack as first drawn conducts through the junctions that bridge each element, with a DC transfer from output to input of 1.00 at tt, but its well diodes pull the OTA input to VSS at the hot corners.
+       With the wells on VCM those junctions go to VCM, the transfer of the drawn four-element stack is 1.1e-10 at tt and 4.1e-12 at ff_hot, and the conductance seen at the OTA input is its own diffusion to VCM.
        The differential output DC is then held by no feedback, and the plan's 18 Hz high-pass corner at 100 °C belongs to the stack as first drawn.
      - high
-     - The pseudo-resistor study tabulates the DC transfer of every feedback path, and the path chosen for the LNA must carry DC at every corner.
-       The plan's well ties and pseudo-resistor need a revision, which is outside this project's files.
-     - The DC transfer column of the pseudo-resistor study.
-       The op bench's output common mode and differential output DC, and the thd row at every corner.
+     - The pseudo-resistor study tabulates the DC transfer of every feedback path and asks at least 0.1 at every corner of the path chosen for the LNA.
+       The chosen feedback path is two gate-biased pfet_01v8 elements of 0.42/4 µm with their wells on VCM, whose gate bias must follow the corner; at one fixed bias it fails the noise row at tt.
+       The plan's text on well ties and the high-pass corner needs a revision, which is outside this project's files.
+     - The DC transfer in the document "Pseudo-resistor study".
+       The op bench's differential output DC and the thd row at every corner.
      - 2 (study), 3 (benches)
      - lna:spec:thd, lna:spec:pm
 
@@ -311,5 +312,6 @@ Attempts
      - What was tried
      - Best figure at ff_hot
    * - 1
-     - The pseudo-resistor study of step 2, 128 candidate paths of pfet_01v8 and nfet_01v8 elements at three lengths, two to eight elements, diode-connected or gate-biased, with the wells on the element nodes or on the fixed end.
+     - The pseudo-resistor study of step 2, 143 candidate paths of pfet_01v8 and nfet_01v8 elements at three lengths, two to eight elements, diode-connected, off or gate-biased, with the wells on the element nodes or on the fixed end.
      - 43.7 GΩ on each node for the paths that the plan allows, 219 µVrms from the four nodes by 4kT G; no path holds 56 TΩ at ss_hot or ff_hot.
+       A feedback path that also carries DC holds 15.6 GΩ at one fixed gate bias and 26.0 GΩ with a bias that follows the corner.
