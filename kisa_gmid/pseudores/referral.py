@@ -54,8 +54,8 @@ def thermal_current(conductance, temp):
 
 def thermal_vin(conductance, temp, kind, low=LOW, high=HIGH):
     """VIN-referred rms noise of 4kTG at one node, in volts, over low to high."""
-    c = capacitance(kind)
-    power = thermal_current(conductance, temp) * (1 / low - 1 / high) / (4 * math.pi ** 2 * c ** 2)
+    capacitor = capacitance(kind)
+    power = thermal_current(conductance, temp) * (1 / low - 1 / high) / (4 * math.pi ** 2 * capacitor ** 2)
     return math.sqrt(power)
 
 
@@ -102,18 +102,18 @@ def integrate(frequencies, density, low, high):
 
 def density_at(frequencies, density, frequency):
     """A positive density at one frequency, power law between grid points."""
-    f = np.asarray(frequencies, dtype=float)
-    s = np.asarray(density, dtype=float)
-    if not f[0] * (1 - 1e-9) <= frequency <= f[-1] * (1 + 1e-9):
-        raise ReferralError(f"{frequency:g} Hz lies outside the grid {f[0]:g} to {f[-1]:g} Hz")
-    if not np.all(s > 0):
+    grid = np.asarray(frequencies, dtype=float)
+    values = np.asarray(density, dtype=float)
+    if not grid[0] * (1 - 1e-9) <= frequency <= grid[-1] * (1 + 1e-9):
+        raise ReferralError(f"{frequency:g} Hz lies outside the grid {grid[0]:g} to {grid[-1]:g} Hz")
+    if not np.all(values > 0):
         raise ReferralError("the density must be positive at every point")
-    return float(np.exp(np.interp(math.log(frequency), np.log(f), np.log(s))))
+    return float(np.exp(np.interp(math.log(frequency), np.log(grid), np.log(values))))
 
 
 def kit_vin(frequencies, current_density, kind, low=LOW, high=HIGH):
     """VIN-referred rms noise of a noise current density S_i(f) at one node, in volts."""
-    c = capacitance(kind)
-    f = np.asarray(frequencies, dtype=float)
-    referred = np.asarray(current_density, dtype=float) / (2 * math.pi * f * c) ** 2
-    return math.sqrt(integrate(f, referred, low, high))
+    capacitor = capacitance(kind)
+    grid = np.asarray(frequencies, dtype=float)
+    referred = np.asarray(current_density, dtype=float) / (2 * math.pi * grid * capacitor) ** 2
+    return math.sqrt(integrate(grid, referred, low, high))

@@ -216,7 +216,7 @@ def main(argv=None):
         prog="python3 -m kisa_gmid.pseudores",
         description="Tabulate candidate pseudo-resistor paths at every locked corner.")
     parser.add_argument("--out", default="build/pseudores", help="folder for the table and the runs")
-    parser.add_argument("--jobs", type=int, default=study.JOBS, help="ngspice runs at once (at most 2 here)")
+    parser.add_argument("--jobs", type=int, default=study.JOBS, help="ngspice runs at once (default: all cores)")
     parser.add_argument("--report-only", action="store_true", help="read the table and print, without running")
     args = parser.parse_args(argv)
 

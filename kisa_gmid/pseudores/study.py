@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import asdict, dataclass
@@ -77,7 +78,7 @@ HARD = {("feedback", "pfet_01v8", "element")}
 HARD_LENGTHS = (4.0,)
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 RAW = "noise.raw"
-JOBS = 2
+JOBS = len(os.sched_getaffinity(0))
 
 
 class StudyError(RuntimeError):

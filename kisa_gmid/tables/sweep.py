@@ -213,7 +213,7 @@ def build(out, jobs=None, devices=table.DEVICES, corners=None, points=None, runs
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     runs = Path(runs) if runs else out / "runs"
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     work = [(device, corner) for corner in corners for device in devices]
     start = time.monotonic()
     written = []
