@@ -256,7 +256,7 @@ Its entries continue the numbering.
 Pseudo-resistor study
 ---------------------
 
-The runs of step 2 found one more fault in the plan.
+The runs of step 2 found two more faults in the plan.
 Its figures come from the documents "DC shift of the OTA input under a 0.2 V swing" and "Pseudo-resistor study".
 
 .. list-table::
@@ -284,6 +284,19 @@ Its figures come from the documents "DC shift of the OTA input under a 0.2 V swi
        The op bench's differential output DC and the thd row at every corner.
      - 2 (study), 3 (benches)
      - lna:spec:thd, lna:spec:pm
+   * - DR-20
+     - The chosen feedback path rectifies the output swing.
+       Two gate-biased elements with their wells on VCM conduct in proportion to exp(Vs/UT) - exp(Vd/UT), and a 0.2 V swing at 100 Hz on the output end raises a 0.63 pF OTA input by 136 mV to 151 mV at tt and ss and by 74 mV to 76 mV at ff and 100 °C, whatever the gate bias.
+       Both outputs swing in opposite phase, so both OTA inputs rise alike while the swing lasts.
+       At 0.2 V the stack also carries 3.6 pA against 6.3 pA through Cf at tt, and the swing drives up to 0.11 nA from two stacks into VCM at ff and 100 °C.
+     - high
+     - None yet.
+       More elements share the swing but lose the DC transfer at the hot corners, and the sample-and-average resistor of the paper, Section IV, avoids the exponential channel.
+       The choice is made with the LNA schematic of step 3, against the thd and dr rows.
+     - The document "DC shift of the OTA input under a 0.2 V swing".
+       The thd and dr rows at every corner, and the op bench's VCM under a swing.
+     - 2 (study), 3 (benches)
+     - lna:spec:thd, lna:spec:dr
 
 Noise row at the hot corners
 ----------------------------

@@ -711,9 +711,8 @@ def worst_corner(path):
     return worst, unsolved
 
 
-def best_path(table, kind, allowed_only=True, tie=None, level_tolerance=None, transfer_minimum=None):
-    """The path of one kind whose worst-corner resistance is greatest."""
-    best = None
+def kept(table, kind, allowed_only, tie, level_tolerance):
+    """Paths of one kind that pass the plan's ties, a given tie and the level rule, each if asked."""
     for path in table["paths"]:
         if path["kind"] != kind or (allowed_only and not allowed(path)):
             continue
@@ -721,6 +720,13 @@ def best_path(table, kind, allowed_only=True, tie=None, level_tolerance=None, tr
             continue
         if level_tolerance is not None and not holds_level(path, level_tolerance):
             continue
+        yield path
+
+
+def best_path(table, kind, allowed_only=True, tie=None, level_tolerance=None, transfer_minimum=None):
+    """The path of one kind whose worst-corner resistance is greatest."""
+    best = None
+    for path in kept(table, kind, allowed_only, tie, level_tolerance):
         if transfer_minimum is not None and not holds_transfer(path, transfer_minimum):
             continue
         corner, unsolved = worst_corner(path)
@@ -770,13 +776,7 @@ def best_at(table, kind, corner, allowed_only=False, tie=None, level_tolerance=N
     if corner not in corner_names(table):
         raise StudyError(f"unknown corner {corner!r}; the corners are {', '.join(corner_names(table))}")
     best = None
-    for path in table["paths"]:
-        if path["kind"] != kind or (allowed_only and not allowed(path)):
-            continue
-        if tie is not None and path["tie"] != tie:
-            continue
-        if level_tolerance is not None and not holds_level(path, level_tolerance):
-            continue
+    for path in kept(table, kind, allowed_only, tie, level_tolerance):
         result = path["corners"][corner]
         if result["status"] != "solved":
             continue

@@ -10,12 +10,14 @@ export OMP_NUM_THREADS=1
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$out/.spiceinit"
 
 # A job is deck:corner:temperature. The deck shift_fine is shift.sp for 20 s with half the
-# step ceiling and reltol 1e-6, a second simulation of the start of each trajectory.
+# step ceiling and reltol 1e-6, a second simulation of the start of each trajectory. The gate-biased
+# decks take two more fields, deck:corner:temperature:vsg:seconds, and biased_fine is biased.sp with
+# half the step ceiling and reltol 1e-6. Their step bound is 1.2 times the points of the full ceiling.
 run() {
     deck=$(echo "$1" | cut -d: -f1)
     corner=$(echo "$1" | cut -d: -f2)
     temperature=$(echo "$1" | cut -d: -f3)
-    name=${deck}_${corner}_${temperature}
+    name=$(echo "$1" | tr : _)
     case $deck in
         shift|element|leak|transfer)
             sed -e "s/^\(\.lib .*\) tt\$/\1 $corner/" -e "s/^\.temp .*/.temp $temperature/" \
@@ -27,6 +29,28 @@ run() {
                 -e "s/^tran 100u \(.*\) 0 100u uic\$/tran 50u \1 0 50u uic/" \
                 "$here/shift.sp" > "$out/$name.sp"
             ;;
+        biased|biased_fine)
+            vsg=$(echo "$1" | cut -d: -f4)
+            seconds=$(echo "$1" | cut -d: -f5)
+            if [ -z "$vsg" ] || [ -z "$seconds" ]; then
+                echo "job $1 needs deck:corner:temperature:vsg:seconds" >&2
+                return 1
+            fi
+            if [ "$deck" = biased ]; then
+                step=100u
+                steps=$(awk -v s="$seconds" 'BEGIN { printf "%d", s * 12000 + 1000 }')
+                reltol=1e-5
+            else
+                step=50u
+                steps=$(awk -v s="$seconds" 'BEGIN { printf "%d", s * 24000 + 1000 }')
+                reltol=1e-6
+            fi
+            sed -e "s/^\(\.lib .*\) tt\$/\1 $corner/" -e "s/^\.temp .*/.temp $temperature/" \
+                -e "s/^\.param vsg=.*/.param vsg=$vsg/" -e "s/reltol=1e-5/reltol=$reltol/" \
+                -e "s/^let stop_time = .*/let stop_time = $seconds/" -e "s/^stop after .*/stop after $steps/" \
+                -e "s/^tran 100u \(.*\) 0 100u uic\$/tran $step \1 0 $step uic/" \
+                "$here/biased.sp" > "$out/$name.sp"
+            ;;
         *)
             echo "unknown deck $deck" >&2
             return 1
@@ -37,10 +61,13 @@ run() {
     if grep -qiE 'error|abort|transient op|timestep too small|singular matrix|no convergence|iteration limit' "$out/$name.log"; then
         echo "$name did not converge, see $out/$name.log"
     fi
-    grep -E '^(figure|trajectory|Transient) ' "$out/$name.log" | sed "s/^/$name /" > "$out/$name.figures" || true
+    # with the first three rows of each table of the fourier command
+    grep -E '^(figure|trajectory|Transient|Fourier) |^ [123] +[0-9]' "$out/$name.log" | sed "s/^/$name /" > "$out/$name.figures" || true
 }
 
-jobs=${*:-"element:tt:27 element:ff:100 leak:ff:100 transfer:ff:100 shift_fine:tt:27 shift_fine:ff:100 shift:tt:27 shift:ff:100 shift:ss:0"}
+jobs=${*:-"element:tt:27 element:ff:100 leak:ff:100 transfer:ff:100 shift_fine:tt:27 shift_fine:ff:100 shift:tt:27 shift:ff:100 shift:ss:0
+biased:tt:27:0.2:200 biased:ss:0:0.3:200 biased:tt:27:0.3:20 biased:ff:100:0.3:1 biased:ff:100:0.25:1
+biased_fine:tt:27:0.3:2 biased_fine:ff:100:0.3:1"}
 
 # two runs at most at once
 set -- $jobs
