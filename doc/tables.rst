@@ -91,11 +91,14 @@ Currents, conductances, capacitances and noise densities belong to one finger of
    * - gm, gds, gmb
      - transconductance, output conductance, body transconductance
      - S
-   * - cgg, cdd
-     - gate and drain capacitance
+   * - cgg
+     - gate capacitance, with the overlap capacitances
      - F
    * - cgs, cgd
-     - -dQg/dVs and -dQg/dVd, positive for a normal device
+     - -dQg/dVs and -dQg/dVd with their overlaps, positive for a normal device
+     - F
+   * - cdd
+     - drain capacitance, with the gate-drain overlap and the drain junction
      - F
    * - vth, vdsat
      - threshold and saturation voltage
@@ -113,6 +116,8 @@ Currents, conductances, capacitances and noise densities belong to one finger of
      - slope of the flicker density between 2 Hz and 200 Hz, derived
      - 1
 
+BSIM4 reports its capacitances without the overlap capacitances, which the instance gives apart and bias-dependent, so the sweep adds them.
+Without them the gate capacitance of a 4.5 µm finger reads 2.2 fF low for nfet_01v8 and 0.6 fF low for pfet_01v8.
 The noise densities come from ngspice's own contributions of each device, the channel term and the flicker term, so the flicker slope of the models is kept.
 At tt and \|VDS\| = 0.4 V the nfet_01v8 flicker density falls as 1/f^0.84 at L = 4 µm and gm/ID 8 S/A, and the pfet_01v8 density as 1/f at L = 0.5 µm and gm/ID 20 S/A, read with the lookup below.
 
@@ -121,9 +126,9 @@ Building the tables
 
 ``make tables`` or ``kisa-gmid tables`` sweeps both devices at all seven corners, one ngspice run on one thread per worker and one run folder per run, and writes build/tables/DEVICE_CORNER.npz.
 It prints a line as each run ends and then writes eight plots to build/plots, gm/ID against ID/W and gm/gds, fT and the flicker density at 20 Hz against gm/ID, one curve per length, at tt with \|VDS\| = 0.4 V and \|VSB\| = 0.
-``--jobs`` sets the number of runs at once, all cores by default.
 
-The full set took 187 s with two workers held to two of this machine's eight cores by ``taskset -c 0,1``, while other simulations ran on the remaining cores.
+``--jobs`` defaults to the cores that the process may use.
+The full set took 170 s with two workers held to two of this machine's eight cores by ``taskset -c 6,7``, while other simulations ran on the remaining cores.
 Each run takes about 25 s, of which about 4 s load the kit's models.
 
 A sweep fails as a whole when any point fails.
@@ -173,3 +178,35 @@ Peak gm/ID at \|VDS\| = 0.4 V and \|VSB\| = 0, read from the tables of one ``mak
 
 The plan's gm/ID of 25 S/A for the input pair cannot be reached at 100 °C, where the weak-inversion limit of the pfet is about 24.7 S/A.
 The sizing must ask for less there or take the weak-inversion limit as its figure.
+
+Checks against a second source
+------------------------------
+
+``python3 -m pytest tests/test_tables_second_source.py`` holds the tables against separate ngspice runs of one device at tt, ss_cold and ff_hot, and against a hand calculation at all seven corners.
+``make tables-check`` runs the same file on the tables already built, and a planted fault that reads every flicker density one length too far must make it fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Figure
+     - Second source
+     - Result
+   * - gm/ID in weak inversion, L = 1 µm, \|VDS\| = 0.4 V
+     - 1/(n UT), with n from the table's own current over its 20 mV steps
+     - gm/ID n UT within 0.05% of 1 for both devices at all seven corners, with n from 1.44 to 1.45 for nfet_01v8 and 1.31 to 1.32 for pfet_01v8
+   * - fT, L = 0.5 µm, \|VDS\| = 0.9 V
+     - the frequency where the drain current of an AC run falls to the gate current
+     - table over AC run 0.938 for nfet_01v8 and 0.944 to 0.945 for pfet_01v8 at the three corners, against 15%
+   * - cgg at the same bias
+     - the gate current of the AC run at 1 MHz
+     - within 0.7% at the three corners, against 3%
+   * - flicker and thermal density at 2, 20 and 200 Hz, L = 1 µm, \|VDS\| = 0.4 V
+     - a noise run of the one device
+     - within 1e-4 at the three corners, against 5%; the neighbouring lengths read 0.27 to 3.7 times the run and the other device orders of magnitude apart
+   * - thermal density at 200 MHz
+     - the total noise of the same run, where the flicker noise has fallen to 2% of it
+     - within 1.7%, against 5%
+
+The fT of the table, gm/(2π cgg), reads about 6% below the AC run at the three corners, inside the 15% of the check, and the cause of that offset was not traced.
+The table figures were read with the lookup from the tables of a ``make tables`` run after the overlap capacitances were added, and the second-source runs were made by the test's own deck.

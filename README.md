@@ -16,6 +16,8 @@ On a fresh machine with the tools below, two commands do everything.
 |---|---|
 | `make` | installs the Python package, netlists every schematic, draws every layout, then runs `signoff run signoff/lna.toml` |
 | `make tables` | sweeps both devices at every corner into gm/ID tables and plots them |
+| `make pseudores` | runs the pseudo-resistor study at every corner |
+| `make tables-check` | checks the built tables against separate ngspice runs |
 | `make test` | installs the package, builds the netlists, layouts, the extracted capacitor array and the tables, then runs pytest |
 
 The project needs these tools on the path, with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
@@ -40,6 +42,7 @@ Every package that the plan names is served there, so none is replaced.
 | build/extracted/lna_cap_array.spice | extracted capacitor array, for the capacitance hand check |
 | build/tables/DEVICE_CORNER.npz | gm/ID table of nfet_01v8 or pfet_01v8 at one corner |
 | build/plots/*.png | gm/ID, gm/gds, fT and flicker plots of the tables at tt |
+| build/pseudores/pseudores.json | the pseudo-resistor study, every path at every corner |
 | build/signoff/lna/ | the sign-off report and the logs of every tool |
 
 The sizes come from design/lna.nominal.json, the nominal sizing table of the plan.
@@ -54,6 +57,7 @@ The sizes come from design/lna.nominal.json, the nominal sizing table of the pla
 | lna_pseudores | PA PB NA NB VSS | two matched four-element pfet_01v8 stacks of 0.42/4 um, each element in its own n-well, p+ guard ring at VSS |
 
 GP and GN are the OTA input gates, the virtual grounds of the amplifier.
+The pseudo-resistor study chose a different feedback path from the one that lna_pseudores draws, so that cell is redrawn with the LNA schematic.
 MIM top plates face GP and GN, and bottom plates face the driven nodes.
 
 ## Sign-off status
@@ -69,4 +73,6 @@ CI prints the list after every run.
 | doc/design_review.rst | faults found in the plan, their fixes and what covers each |
 | doc/tables.rst | the gm/ID tables, their grid and conventions, and the lookup |
 | doc/pseudores.rst | the pseudo-resistor study and the path chosen for the LNA |
+| studies/pseudores/results.md | every path of the pseudo-resistor study at every corner, as its command writes them |
+| studies/pseudores_shift/results.md | the DC shift of the OTA input under a 0.2 V swing, with the decks behind each figure |
 | studies/second_review/results.md | runs of the second review's cases, with the deck behind each figure |
