@@ -23,8 +23,8 @@ gds:
 extract: netlist gds
 	signoff extract signoff/lna.toml lna_cap_array
 
-# the tables are rebuilt when the sweep or the corners change
-build/tables/built: kisa_gmid/tables/sweep.py kisa_gmid/spice.py kisa_gmid/corners.py signoff/lna.limits.toml | build/installed
+# the tables are rebuilt when the sweep, the table format or the corners change
+build/tables/built: kisa_gmid/tables/sweep.py kisa_gmid/tables/table.py kisa_gmid/spice.py kisa_gmid/corners.py signoff/lna.limits.toml | build/installed
 	$(PYTHON) -m kisa_gmid.tables --out build/tables --plots build/plots
 	touch $@
 
