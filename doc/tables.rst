@@ -182,7 +182,7 @@ The sizing must ask for less there or take the weak-inversion limit as its figur
 Checks against a second source
 ------------------------------
 
-``python3 -m pytest tests/test_tables_second_source.py`` holds the tables against separate ngspice runs of one device at tt, ss_cold and ff_hot, and against a hand calculation at all seven corners.
+``python3 -m pytest tests/test_tables_second_source.py`` holds the tables against one ngspice run at each of tt, ss_cold and ff_hot, in which every check has its own device and sources, and against hand calculations and the kit's corner steps.
 ``make tables-check`` runs the same file on the tables already built, and a planted fault that reads every flicker density one length too far must make it fail.
 
 .. list-table::
@@ -207,6 +207,36 @@ Checks against a second source
    * - thermal density at 200 MHz
      - the total noise of the same run, where the flicker noise has fallen to 2% of it
      - within 1.7%, against 5%
+   * - gds, L = 0.5 µm, \|VDS\| = 0.9 V, the bias of the fT check
+     - the slope of the drain current in a DC sweep of the drain, 5 mV each side
+     - table over sweep 1.004 to 1.010 at the three corners, against 2%
+   * - gmb at \|VSB\| = 0.25 V, same L, \|VGS\| and \|VDS\|
+     - the slope of the drain current in a DC sweep of the body, 5 mV each side, and the drain current of the operating point
+     - table over sweep 1.002 to 1.008, against 2%, and ID within 1e-4, while the slope with the body forward by 0.25 V reads 1.8 to 4.5 times the table
+   * - cgd, L = 0.5 µm, \|VDS\| = 0.2 V, \|VGS\| = 1.0 V for nfet_01v8 and 1.4 V for pfet_01v8
+     - the gate current of an AC run at 1 MHz with the drain driven and the gate and source at AC ground
+     - table over AC run 0.990 to 0.995, against 3%, while the table's cgs reads 1.9 to 3.1 times the run
+   * - cgs at the same bias
+     - the gate current of an AC run at 1 MHz with the source driven and the bulk held apart
+     - table over AC run 1.006 to 1.008, against 3%
+   * - cdd at the same bias
+     - the drain current of the run with the drain driven
+     - table over AC run 1.002 to 1.010, against 3%
+   * - vth, L = 1 µm, \|VDS\| = 0.05 V
+     - the \|VGS\| at which the drain current of a DC gate sweep reaches 100 nA W/L
+     - vth 1 mV to 40 mV above the crossing at the three corners, against 50 mV
+   * - rise of vth from \|VSB\| = 0 to 0.5 V at the same bias
+     - the shift of that crossing
+     - a rise of 111 mV to 124 mV, table over sweeps 0.97 to 1.06, against 10%
+   * - vth of ss above that of ff at 0 °C and at 100 °C, L = 4 µm, read from the tables alone
+     - the vth0 step of the kit's corner files times the geometry factor of the delvto line of each subcircuit, 30.9 mV for nfet_01v8 and 20.8 mV for pfet_01v8
+     - table over step 0.976 to 1.002, against 5%
+   * - vdsat in weak inversion, L = 1 µm, \|VDS\| = 0.4 V, \|VGS\| = 0.3 V for nfet_01v8 and 0.5 V for pfet_01v8, read from the tables alone
+     - 2 UT/Abulk, the BSIM4 limit as the gate drive vanishes, with Abulk between 1 and 1.6
+     - 1.53 to 1.54 UT for nfet_01v8 and 1.69 to 1.70 UT for pfet_01v8 at all seven corners, against 1.25 to 2 UT
+   * - vdsat in strong inversion, L = 4 µm, \|VDS\| = 0.4 V, \|VGS\| = 0.86 V for nfet_01v8 and 1.3 V for pfet_01v8
+     - 2 ID/gds0 of the square law, with ID from the operating point and gds0 from a DC sweep of the drain 1 mV each side of the source
+     - table over 2 ID/gds0 0.933 to 0.975, against 10%, while vth at that bias reads 1.2 to 5.1 times it
 
 The fT of the table, gm/(2π cgg), reads about 6% below the AC run at the three corners, inside the 15% of the check, and the cause of that offset was not traced.
 The table figures were read with the lookup from the tables of a ``make tables`` run after the overlap capacitances were added, and the second-source runs were made by the test's own deck.
