@@ -188,7 +188,7 @@ The runs also showed that the plan's bound on gmin is too loose for the pseudo-r
      - medium
      - signoff/lna.toml sets gmin to 1e-18 S for every simulation, within the plan's bound.
        The pseudo-resistor study checks that its figures do not move when gmin falls further.
-     - The document "Pseudo-resistor study", section gmin check: from 1e-18 S to 1e-21 S the conductance of the recommended paths moves by -0.007% at tt, 0.000% at ff_hot and -0.20% at ss_cold.
+     - The document "Pseudo-resistor study", section gmin: from 1e-18 S to 1e-21 S the conductance of the drawn four-element geometry moves by -0.007% at tt, 0.000% at ff_hot and -0.20% at ss_cold, and that of the chosen feedback path by -0.001%, 0.000% and -0.005%.
      - 2 (study, done)
      - none
 
@@ -257,7 +257,7 @@ Pseudo-resistor study
 ---------------------
 
 The runs of step 2 found two more faults in the plan.
-Its figures come from the documents "DC shift of the OTA input under a 0.2 V swing" and "Pseudo-resistor study".
+Their figures come from the documents "DC shift of the OTA input under a 0.2 V swing" and "Pseudo-resistor study".
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ Its figures come from the documents "DC shift of the OTA input under a 0.2 V swi
      - lna:spec:thd, lna:spec:pm
    * - DR-20
      - The chosen feedback path rectifies the output swing.
-       Two gate-biased elements with their wells on VCM conduct in proportion to exp(Vs/UT) - exp(Vd/UT), and a 0.2 V swing at 100 Hz on the output end raises a 0.63 pF OTA input by 136 mV to 151 mV at tt and ss and by 74 mV to 76 mV at ff and 100 °C, whatever the gate bias.
+       Two gate-biased elements with their wells on VCM conduct in proportion to exp(Vs/UT) - exp(Vd/UT), and a 0.2 V swing at 100 Hz on the output end raises a 0.63 pF OTA input by 136 mV to 151 mV at tt and ss and by 74 mV to 76 mV at ff and 100 °C, at both gate biases that were run.
        Both outputs swing in opposite phase, so both OTA inputs rise alike while the swing lasts.
        At 0.2 V the stack also carries 3.6 pA against 6.3 pA through Cf at tt, and the swing drives up to 0.11 nA from two stacks into VCM at ff and 100 °C.
      - high

@@ -279,8 +279,8 @@ Noise that the kit gives
 
 The kit gives the paths that the plan allows almost no noise.
 For the diode-connected and off pfet paths with their wells on the fixed end the kit's current density is at most 1.6e-5 of 4kT G at any corner, and at most 1.2e-7 for the chosen input path.
-The gate-biased channels fare little better, at 5e-4 to 9e-4 of 4kT G for the chosen feedback path at tt, so the benches need a noise-only injector for those channels too.
 A bench without the noise-only injectors would therefore report 0.04 µVrms on VIN from one OTA input at ff_hot where 4kT G gives 121 µVrms.
+The gate-biased channels fare little better, at 5e-4 to 9e-4 of 4kT G for the chosen feedback path at tt, so the benches need a noise-only injector for those channels too.
 Paths whose nodes are pulled away from their fixed end carry current at their operating point, and the kit counts the shot noise 2qI of that current, between 2e-6 and 3.2 times 4kT G.
 
 The noise-only injector of the benches is the subcircuit noise_injector in benches/noise_injector.sp.
