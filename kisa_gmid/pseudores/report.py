@@ -33,7 +33,7 @@ def hertz(value):
 def summary(table):
     """The answers that the study gives: best paths, the 56 TOhm question and the gmin check."""
     corners = study.corner_names(table)
-    answer = {"hold": {}, "best_at": {}, "best": {}, "drawn": {}}
+    answer = {"hold": {}, "best_at": {}, "best": {}, "drawn": {}, "near_best": {}}
     for corner in corners:
         answer["hold"][corner] = study.holding(table, corner)
         answer["best_at"][corner] = {kind: study.best_at(table, kind, corner) for kind in study.KINDS}
@@ -44,7 +44,6 @@ def summary(table):
                                           level_tolerance=study.LEVEL_TOLERANCE),
             "element": study.best_path(table, kind, allowed_only=False, tie="element"),
         }
-        answer["near_best"] = answer.get("near_best", {})
         answer["near_best"][kind] = study.near_best(table, kind)
     answer["carrying"] = study.carrying_pick(table)
     answer["carrying_at"] = {corner: study.best_at(table, "feedback", corner, allowed_only=True,
