@@ -16,6 +16,14 @@ TAP_HEIGHT = snap(RULES["licon.size"] + 2 * RULES["licon.tap_enclose_end"])
 TAP_GAP = 0.34
 
 
+def lone_finger_junctions(width):
+    """Drain and source area (um2) and perimeter (um) of one finger with an
+    outer diffusion region on each side, as the simulators take them."""
+    area = round(OUTER * width, 6)
+    perimeter = round(2 * (width + OUTER), 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
 def region_nets(pattern):
     """Net of each diffusion region between and beside the fingers.
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from kisa_gmid import corners as corner_list
 from kisa_gmid import spice
-from kisa_gmid.layout.mos_array import OUTER
+from kisa_gmid.layout.mos_array import lone_finger_junctions
 from kisa_gmid.layout.pseudores_pair import element_cell
 from kisa_gmid.pseudores import referral
 
@@ -149,9 +149,7 @@ def well_geometry(length):
 
 
 def junctions():
-    area = round(OUTER * WIDTH, 6)
-    perimeter = round(2 * (WIDTH + OUTER), 6)
-    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    return " ".join(f"{key}={value:g}" for key, value in lone_finger_junctions(WIDTH).items())
 
 
 def ground(path):

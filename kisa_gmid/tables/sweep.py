@@ -10,7 +10,7 @@ import numpy as np
 
 from kisa_gmid import corners as corner_list
 from kisa_gmid import spice
-from kisa_gmid.layout.mos_array import OUTER
+from kisa_gmid.layout.mos_array import lone_finger_junctions
 from kisa_gmid.tables import table
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0)
@@ -49,12 +49,6 @@ def grid():
     }
 
 
-def junctions(width):
-    area = round(OUTER * width, 6)
-    perimeter = round(2 * (width + OUTER), 6)
-    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
-
-
 def instance(device, index):
     return f"m.x{index}.msky130_fd_pr__{device}"
 
@@ -70,7 +64,7 @@ def deck(device, corner, library, points=None, options=OPTIONS):
     sweep = grid()
     sign = 1 if device == "nfet_01v8" else -1
     count = VGS_POINTS if points is None else points
-    geometry = " ".join(f"{key}={value}" for key, value in junctions(WIDTH).items())
+    geometry = " ".join(f"{key}={value}" for key, value in lone_finger_junctions(WIDTH).items())
     lines = [
         f"gm/ID table of {device} at {corner['name']}",
         f".lib {library} {corner['process']}",
@@ -196,7 +190,7 @@ def to_table(raw, device, corner, points=None):
         for kind in NOISE:
             quantities[f"{kind}_{frequency:g}hz"] = raw[kind][..., index]
     meta = {"device": device, "corner": corner["name"], "process": corner["process"],
-            "temp": corner["temp"], "width": WIDTH, **junctions(WIDTH)}
+            "temp": corner["temp"], "width": WIDTH, **lone_finger_junctions(WIDTH)}
     return table.Table(meta, sweep, quantities)
 
 
