@@ -129,7 +129,10 @@ def vgs_at(gm_id, table, length, vds, vsb):
     """
     if isinstance(gm_id, bool) or not isinstance(gm_id, (int, float, np.floating)) or not math.isfinite(gm_id):
         raise TableError(f"gm_id must be a number, not {gm_id!r}")
-    curve = table.curve("gm_id", length, vds, vsb)
+    gm = table.curve("gm", length, vds, vsb)
+    current = table.curve("id", length, vds, vsb)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        curve = gm / current
     vgs_axis = table.axes["vgs"]
     if not np.all(np.isfinite(curve)):
         raise TableError(f"the table has a gm/ID that is not finite at L={length:g}, vds={vds:g}, vsb={vsb:g}")
@@ -151,7 +154,7 @@ def vgs_at(gm_id, table, length, vds, vsb):
     # solve on the same interpolation that value_at uses, so that a lookup of
     # gm_id at the returned bias gives back the gm/ID asked for
     def error(vgs):
-        return value_at(table, "gm_id", length, vds, vsb, vgs) - gm_id
+        return along(gm, vgs_axis, vgs, "gm") / along(current, vgs_axis, vgs, "id") - gm_id
 
     return float(optimize.brentq(error, start, stop, xtol=1e-12, rtol=1e-12, maxiter=200))
 
