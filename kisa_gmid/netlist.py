@@ -15,11 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "xschem"
 RCFILE = SCHEMATICS / "xschemrc"
 
-CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores")
+CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores", "lna_input_res")
 PORTS = {
     "lna_input_pair": ["GP", "GN", "DP", "DN", "S", "VSS"],
     "lna_cap_array": ["INP", "INN", "GP", "GN", "OUTP", "OUTN", "VSS"],
-    "lna_pseudores": ["PA", "PB", "NA", "NB", "VSS"],
+    "lna_pseudores": ["PA", "PB", "NA", "NB", "G", "W", "VSS"],
+    "lna_input_res": ["PA", "PB", "NA", "NB", "VSS"],
 }
 
 # W and L are netlisted as plain micrometres with ten digits, so they may
@@ -40,6 +41,7 @@ def schematic_sizes(sizes):
     pair = sizes["input_pair"]
     caps = sizes["cap_array"]
     stack = sizes["pseudores"]
+    input_stack = sizes["input_res"]
     side = unit_side(caps["unit_ff"])
     return {
         "input_pair.W": pair["w"] / pair["fingers"],
@@ -51,6 +53,8 @@ def schematic_sizes(sizes):
         "cap_array.cf_m": int(caps["cf_units"]),
         "pseudores.W": stack["w"],
         "pseudores.L": stack["l"],
+        "input_res.W": input_stack["w"],
+        "input_res.L": input_stack["l"],
     }
 
 
@@ -66,7 +70,6 @@ def expected_devices(sizes):
     """The devices of each cell as the sizes file asks for them, by instance name."""
     values = schematic_sizes(sizes)
     pair_model = DEVICES[sizes["input_pair"]["device"]]["model"]
-    stack_model = DEVICES[sizes["pseudores"]["device"]]["model"]
     cap_model = "sky130_fd_pr__" + sizes["cap_array"]["unit"]
 
     def mos(model, nodes, block, m):
@@ -92,22 +95,25 @@ def expected_devices(sizes):
         "XCf_n": cap("GN", "OUTP", cf),
     }
 
-    # elements in the first half of a stack face its left end, the rest its right end
-    elements = int(sizes["pseudores"]["elements"])
-    if elements % 2:
-        raise NetlistError(f"pseudores.elements is {elements}; a mirror-symmetric stack needs an even count")
-    pseudores = {}
-    for stack, first, last in (("P", "PA", "PB"), ("N", "NA", "NB")):
-        nodes = [first] + [f"{stack}{i}" for i in range(1, elements)] + [last]
-        for i in range(1, elements + 1):
-            left, right = nodes[i - 1], nodes[i]
-            if i <= elements // 2:
-                terminals = [right, left, left, left]
-            else:
-                terminals = [left, right, right, right]
-            pseudores[f"XM{stack}{i}"] = mos(stack_model, terminals, "pseudores", 1)
+    def stacks(block, gate, well):
+        """Both stacks of a pseudo-resistor cell; a gate of None ties each gate to its element's source."""
+        elements = int(sizes[block]["elements"])
+        if elements % 2:
+            raise NetlistError(f"{block}.elements is {elements}; a mirror-symmetric stack needs an even count")
+        model = DEVICES[sizes[block]["device"]]["model"]
+        devices = {}
+        for stack, first, last in (("P", "PA", "PB"), ("N", "NA", "NB")):
+            nodes = [first] + [f"{stack}{i}" for i in range(1, elements)] + [last]
+            for i in range(1, elements + 1):
+                left, right = nodes[i - 1], nodes[i]
+                # the first half of a stack has its source on the A side, the rest on the B side
+                drain, source = (right, left) if i <= elements // 2 else (left, right)
+                terminals = [drain, gate or source, source, well]
+                devices[f"XM{stack}{i}"] = mos(model, terminals, block, 1)
+        return devices
 
-    return {"lna_input_pair": input_pair, "lna_cap_array": cap_array, "lna_pseudores": pseudores}
+    return {"lna_input_pair": input_pair, "lna_cap_array": cap_array,
+            "lna_pseudores": stacks("pseudores", "G", "W"), "lna_input_res": stacks("input_res", None, "VSS")}
 
 
 def tcl_quote(text):

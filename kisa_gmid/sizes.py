@@ -7,6 +7,7 @@ BLOCKS = {
     "input_pair": {"device": str, "w": float, "l": float, "fingers": int},
     "cap_array": {"unit": str, "unit_ff": float, "cin_units": int, "cf_units": int},
     "pseudores": {"device": str, "w": float, "l": float, "elements": int},
+    "input_res": {"device": str, "w": float, "l": float, "elements": int},
 }
 
 
@@ -39,7 +40,7 @@ def check(sizes):
         if unknown:
             raise SizesError(f"{block} has unknown fields {', '.join(unknown)}")
 
-    for block in ("input_pair", "pseudores"):
+    for block in ("input_pair", "pseudores", "input_res"):
         name = sizes[block]["device"]
         if name not in DEVICES:
             raise SizesError(f"{block}.device {name!r} is not a device of this kit; "

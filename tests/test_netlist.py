@@ -56,7 +56,7 @@ def device_line(path, name):
 
 def test_all_cells_netlist_and_match(netlisted, nominal):
     assert netlist.check(nominal, netlisted) == {
-        "lna_input_pair": 2, "lna_cap_array": 4, "lna_pseudores": 8}
+        "lna_input_pair": 2, "lna_cap_array": 4, "lna_pseudores": 4, "lna_input_res": 8}
 
     pair = netlisted / "lna_input_pair.spice"
     assert re.search(r"^\.subckt lna_input_pair GP GN DP DN S VSS$", pair.read_text(), re.MULTILINE)
@@ -69,8 +69,14 @@ def test_all_cells_netlist_and_match(netlisted, nominal):
     assert device_line(caps, "XCf_n") == "XCf_n GN OUTP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1"
 
     stack = netlisted / "lna_pseudores.spice"
-    assert device_line(stack, "XMP1").startswith("XMP1 P1 PA PA PA sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
-    assert device_line(stack, "XMN3").startswith("XMN3 N2 N3 N3 N3 sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
+    assert re.search(r"^\.subckt lna_pseudores PA PB NA NB G W VSS$", stack.read_text(), re.MULTILINE)
+    assert device_line(stack, "XMP1").startswith("XMP1 P1 G PA W sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
+    assert device_line(stack, "XMN2").startswith("XMN2 N1 G NB W sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
+
+    inputs = netlisted / "lna_input_res.spice"
+    assert re.search(r"^\.subckt lna_input_res PA PB NA NB VSS$", inputs.read_text(), re.MULTILINE)
+    assert device_line(inputs, "XMP1").startswith("XMP1 P1 PA PA VSS sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
+    assert device_line(inputs, "XMN3").startswith("XMN3 N2 N3 N3 VSS sky130_fd_pr__pfet_01v8 L=4 W=0.42 ")
 
     assert (netlisted.parent / "sizes.tcl").read_text().count("input_pair.m 40") == 1
 
@@ -114,6 +120,9 @@ def test_command_line_with_empty_home(tmp_path):
     ("lna_cap_array", "XCin_p", "W=4.85 ", "W=4.8494 ", True),
     ("lna_pseudores", "XMP2", "W=0.42 ", "W=0.4206 ", True),
     ("lna_pseudores", "XMP2", "W=0.42 ", "W=0.4194 ", True),
+    ("lna_input_res", "XMN4", "W=0.42 ", "W=0.4206 ", True),
+    ("lna_input_res", "XMN4", "W=0.42 ", "W=0.4194 ", True),
+    ("lna_input_res", "XMN4", "W=0.42 ", "W=0.4204 ", False),
 ])
 def test_width_tolerance(netlisted, nominal, tmp_path, cell, name, drawn, netlisted_width, fails):
     out = copy_netlists(netlisted, tmp_path)
@@ -136,7 +145,17 @@ def test_width_tolerance(netlisted, nominal, tmp_path, cell, name, drawn, netlis
     ("lna_cap_array", "MF=1 m=1\nXCf_n", "MF=1 m=1\nXCf_x GP OUTN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1\nXCf_n",
      "5 devices"),
     ("lna_cap_array", "XCin_n GN INN", "*XCin_n GN INN", "XCin_n is missing"),
-    ("lna_pseudores", "XMP3 P2 P3 P3 P3", "XMP3 P3 P2 P2 P2", "XMP3 connects P3 P2 P2 P2"),
+    ("lna_pseudores", "XMP2 P1 G PB W", "XMP2 PB G P1 W", "XMP2 connects PB G P1 W"),
+    ("lna_pseudores", "XMP1 P1 G PA W", "XMP1 P1 G PA PA", "XMP1 connects P1 G PA PA, not P1 G PA W"),
+    ("lna_pseudores", "XMN1 N1 G NA W", "XMN1 N1 NA NA W", "XMN1 connects N1 NA NA W, not N1 G NA W"),
+    ("lna_pseudores", "PA PB NA NB G W VSS", "PA PB NA NB W G VSS", "ports are PA PB NA NB W G VSS"),
+    ("lna_input_res", "XMP3 P2 P3 P3 VSS", "XMP3 P3 P2 P2 VSS", "XMP3 connects P3 P2 P2 VSS"),
+    ("lna_input_res", "XMP1 P1 PA PA VSS", "XMP1 P1 PA PA PA", "XMP1 connects P1 PA PA PA, not P1 PA PA VSS"),
+    ("lna_input_res", "XMN4 N3 NB NB VSS", "XMN4 N3 NB NB NB", "XMN4 connects N3 NB NB NB, not N3 NB NB VSS"),
+    ("lna_input_res", "XMP1 P1 PA PA VSS sky130_fd_pr__pfet_01v8 L=4 W=0.42",
+     "XMP1 P1 PA PA VSS sky130_fd_pr__pfet_01v8 L=4 W=0.84", "XMP1 W=0.84 um, the sizes give 0.42 um"),
+    ("lna_input_res", "XMN2 N2 N1 N1 VSS sky130_fd_pr__pfet_01v8 L=4",
+     "XMN2 N2 N1 N1 VSS sky130_fd_pr__pfet_01v8 L=1", "XMN2 L=1 um, the sizes give 4 um"),
 ])
 def test_guard_finds_drift(netlisted, nominal, tmp_path, cell, old, new, message):
     out = copy_netlists(netlisted, tmp_path)
@@ -235,8 +254,18 @@ def test_missing_symbol_stops_xschem(tmp_path, monkeypatch):
         netlist.run_xschem(["lna_input_pair"], tmp_path, tcl)
 
 
-def test_odd_stack_is_refused(nominal):
+@pytest.mark.parametrize("block", ["pseudores", "input_res"])
+def test_odd_stack_is_refused(nominal, block):
     changed = json.loads(json.dumps(nominal))
-    changed["pseudores"]["elements"] = 3
-    with pytest.raises(netlist.NetlistError, match="even count"):
+    changed[block]["elements"] = 3
+    with pytest.raises(netlist.NetlistError, match=f"{block}.elements is 3; .* even count"):
         netlist.expected_devices(changed)
+
+
+def test_other_element_count_changes_the_expected_devices(nominal, netlisted):
+    changed = json.loads(json.dumps(nominal))
+    changed["input_res"]["elements"] = 2
+    expected = netlist.expected_devices(changed)["lna_input_res"]
+    assert expected["XMP2"]["nodes"] == ["P1", "PB", "PB", "VSS"]
+    with pytest.raises(netlist.NetlistError, match="lna_input_res: 8 devices, the sizes ask for 4"):
+        netlist.check(changed, netlisted, ["lna_input_res"])

@@ -17,12 +17,15 @@ def nominal():
 def test_nominal_sizes_load(nominal):
     assert nominal["input_pair"]["fingers"] == 40
     assert nominal["cap_array"]["cin_units"] == 40
+    assert nominal["pseudores"]["elements"] == 2
+    assert nominal["input_res"] == {"device": "pfet_01v8", "w": 0.42, "l": 4.0, "elements": 4}
 
 
-def test_unknown_device_is_refused_with_the_known_names(nominal):
+@pytest.mark.parametrize("block", ["input_pair", "pseudores", "input_res"])
+def test_unknown_device_is_refused_with_the_known_names(nominal, block):
     bad = copy.deepcopy(nominal)
-    bad["input_pair"]["device"] = "nokit"
-    with pytest.raises(sizes.SizesError, match="nokit.*known: nfet_01v8, pfet_01v8"):
+    bad[block]["device"] = "nokit"
+    with pytest.raises(sizes.SizesError, match=f"{block}.device 'nokit'.*known: nfet_01v8, pfet_01v8"):
         sizes.check(bad)
 
 
@@ -33,6 +36,8 @@ def test_unknown_device_is_refused_with_the_known_names(nominal):
     ("cap_array", "cin_units", -40),
     ("pseudores", "elements", 0),
     ("pseudores", "w", -0.42),
+    ("input_res", "elements", 0),
+    ("input_res", "l", 0.0),
 ])
 def test_zero_or_negative_size_is_refused(nominal, block, field, value):
     bad = copy.deepcopy(nominal)
@@ -41,13 +46,14 @@ def test_zero_or_negative_size_is_refused(nominal, block, field, value):
         sizes.check(bad)
 
 
-def test_finger_width_just_below_the_minimum(nominal):
+@pytest.mark.parametrize("block", ["pseudores", "input_res"])
+def test_finger_width_just_below_the_minimum(nominal, block):
     bad = copy.deepcopy(nominal)
-    bad["pseudores"]["w"] = 0.419
-    with pytest.raises(sizes.SizesError, match="below 0.42"):
+    bad[block]["w"] = 0.419
+    with pytest.raises(sizes.SizesError, match=f"{block} finger width 0.419 um is below 0.42"):
         sizes.check(bad)
     good = copy.deepcopy(nominal)
-    good["pseudores"]["w"] = 0.42
+    good[block]["w"] = 0.42
     sizes.check(good)
 
 
@@ -78,6 +84,14 @@ def test_missing_block_and_field(nominal):
     del bad["cap_array"]["cf_units"]
     with pytest.raises(sizes.SizesError, match="cap_array.cf_units is missing"):
         sizes.check(bad)
+    bad = copy.deepcopy(nominal)
+    del bad["input_res"]
+    with pytest.raises(sizes.SizesError, match="no 'input_res' block"):
+        sizes.check(bad)
+    bad = copy.deepcopy(nominal)
+    bad["input_res"]["fingers"] = 2
+    with pytest.raises(sizes.SizesError, match="input_res has unknown fields fingers"):
+        sizes.check(bad)
 
 
 def test_missing_and_garbled_files(tmp_path):
@@ -93,6 +107,8 @@ def test_missing_and_garbled_files(tmp_path):
     ("input_pair", "device", "nokit"),
     ("input_pair", "w", -180.0),
     ("cap_array", "unit_ff", 0.0),
+    ("input_res", "elements", 3),
+    ("pseudores", "elements", 5),
 ])
 def test_layout_build_writes_nothing_on_bad_sizes(nominal, tmp_path, change, capsys):
     block, field, value = change

@@ -5,13 +5,14 @@ from pathlib import Path
 import klayout.db as db
 
 from kisa_gmid import sizes as sizes_file
-from kisa_gmid.layout.cells import cap_array, input_pair, pseudores
+from kisa_gmid.layout.cells import cap_array, input_pair, input_res, pseudores
 from kisa_gmid.layout.tech import DBU, LayoutError
 
 CELLS = {
     "lna_input_pair": input_pair.build,
     "lna_cap_array": cap_array.build,
     "lna_pseudores": pseudores.build,
+    "lna_input_res": input_res.build,
 }
 
 

@@ -104,13 +104,14 @@ def poly_contacts(cell, x1, x2, y1):
     return pad
 
 
-def mos_array(layout, name, device_name, width, length, pattern, gate_sides, tap=None):
+def mos_array(layout, name, device_name, width, length, pattern, gate_sides, tap=None, tap_to_source=True):
     """Draw one row of fingers on a shared diffusion strip.
 
     `pattern` has one letter per finger: the owner of its gate, or 'd' for a
     dummy. `gate_sides` maps each owner to "top" or "bottom", where the gate
     bar of each of its segments is drawn. `tap` is None, "top" or "bottom":
-    a well or substrate tap strip beside the row, on the source net.
+    a well or substrate tap strip beside the row, on the source net unless
+    `tap_to_source` is false, when the caller wires its metal1 strip.
     Returns the cell and a dictionary of terminal shapes for routing.
     """
     kind = device(device_name)
@@ -196,6 +197,7 @@ def mos_array(layout, name, device_name, width, length, pattern, gate_sides, tap
     diff_implant = [-implant, -implant, right + implant, width + implant]
 
     tap_box = None
+    tap_strip = None
     if tap is not None:
         if tap == "bottom":
             tap_high = snap(min(low_edge, -implant) - TAP_GAP)
@@ -218,9 +220,9 @@ def mos_array(layout, name, device_name, width, length, pattern, gate_sides, tap
         box(cell, kind["tap_implant"], *tap_implant)
         tap_strip = tap_contacts(cell, tap_box)
         source = strips[0]
-        if tap == "bottom":
+        if tap_to_source and tap == "bottom":
             box(cell, "met1", source[0], tap_strip[1], source[2], source[3])
-        else:
+        elif tap_to_source:
             box(cell, "met1", source[0], source[1], source[2], tap_strip[3])
     box(cell, kind["implant"], *diff_implant)
 
@@ -238,6 +240,7 @@ def mos_array(layout, name, device_name, width, length, pattern, gate_sides, tap
         "bars": bars,
         "diff": (0, 0, right, width),
         "tap": tap_box,
+        "tap_strip": tap_strip,
         "pitch": pitch,
         "gate_x": gate_x,
     }
