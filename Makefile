@@ -1,9 +1,9 @@
 PYTHON ?= python3
-SIZES ?= design/lna.nominal.json
+SIZES ?= design/lna.sizes.json
 
-.PHONY: all install netlist gds extract tables tables-check pseudores signoff test
+.PHONY: all install size netlist gds extract tables tables-check pseudores signoff test
 
-all: install signoff
+all: install size signoff
 
 # netlist and gds run the package from this folder without installing it,
 # so a copy of the project (signoff's fault runs) never reinstalls it
@@ -13,6 +13,13 @@ build/installed: pyproject.toml
 	touch $@
 
 install: build/installed
+
+# The sizing writes build/sizing; design/lna.sizes.json is its committed copy,
+# which the netlists and layouts read and signoff compares with the rebuilt one.
+size: build/sizing/lna.sizes.json
+
+build/sizing/lna.sizes.json: $(wildcard kisa_gmid/sizing/*.py) kisa_gmid/bridge/model.py signoff/lna.limits.toml build/tables/built build/pseudores/pseudores.json
+	$(PYTHON) -m kisa_gmid.sizing --out build/sizing
 
 netlist:
 	$(PYTHON) -m kisa_gmid.netlist --sizes $(SIZES) --out build/netlist
@@ -35,11 +42,13 @@ tables: build/tables/built
 tables-check:
 	$(PYTHON) -m pytest -q tests/test_tables_second_source.py
 
-pseudores: | build/installed
+pseudores: build/pseudores/pseudores.json
+
+build/pseudores/pseudores.json: $(wildcard kisa_gmid/pseudores/*.py) kisa_gmid/spice.py kisa_gmid/corners.py | build/installed
 	$(PYTHON) -m kisa_gmid.pseudores --out build/pseudores
 
-signoff: netlist gds
+signoff: size netlist gds
 	signoff run signoff/lna.toml
 
-test: install extract tables
+test: install tables pseudores size extract
 	$(PYTHON) -m pytest -q tests

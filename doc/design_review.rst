@@ -328,3 +328,41 @@ Attempts
      - The pseudo-resistor study of step 2, 143 candidate paths of pfet_01v8 and nfet_01v8 elements at three lengths, two to eight elements, diode-connected, off or gate-biased, with the wells on the element nodes or on the fixed end.
      - 43.7 GΩ on each node for the paths that the plan allows, 219 µVrms from the four nodes by 4kT G; no path holds 56 TΩ at ss_hot or ff_hot.
        A feedback path that also carries DC holds 15.6 GΩ at one fixed gate bias and 26.0 GΩ with a bias that follows the corner.
+   * - 2
+     - The LNA of step 3 as sized by ``kisa-gmid size`` and drawn in xschem, with the feedback and CMFB sense stacks on VPR from the leakage-tracking generator of the study "VPR generator for the gate-biased feedback stacks", wells on VCM, and the input stacks with wells on VSS.
+       The noise bench carries an injector on every junction, channel and well of the pseudo-resistors.
+     - 290.9 µVrms on the schematic (``signoff run signoff/lna.toml --only spec``), of which the four junction injectors give about 222 µVrms, the floor by hand within 2%, and the feedback channels about 165 µVrms.
+       ss_hot gives 287.2 µVrms.
+
+LNA schematic
+-------------
+
+Step 3 built the sizing, the schematic and the op and noise benches, which cover parts of DR-15 to DR-18.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` and from tests/test_benches.py, and the document "LNA benches" holds them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - State after step 3
+   * - DR-15
+     - The schematic ties the wells of the feedback and CMFB sense stacks to VCM and those of the input stacks to VSS.
+       THD is measured by the thd bench of the next issue, so lna:spec:thd stays open.
+   * - DR-16
+     - The bias cell is a wide-swing cascode bias, with the NMOS cascode replica on three sink units in triode.
+       The sizing report checks every current source against its 98% point with the outputs at VCM plus and minus 0.2 V, and tests/test_sizing.py has cases 1 mV past that margin on each side.
+       On the schematic the iq row is met at every corner, from 36.27 nA to 36.53 nA.
+   * - DR-17
+     - The sizing budget and the noise bench both sum the four high-impedance nodes.
+       At 100 °C the junction injectors give the floor by hand within 2%, but the bench total is about 1.3 times the floor because the feedback channels add about 165 µVrms.
+       The plan's comparison of the total with the floor within 20% therefore fails and is kept as a listed miss in tests/test_benches.py.
+   * - DR-18
+     - reltol is 1e-5 for every bench, the divider taps carry a .nodeset, and ``optran 1 1 1 0 0 0`` turns off the transient operating point, so a failed operating point voids the run.
+       The review's case at ss and 27 °C gives VCM at 0.720 V through the op bench's settings, and a case that still falls back without the optran line (ss at 0 °C, reltol 1e-6) fails with it; both are tests.
+       The op bench prints VCM, 0.710 V to 0.721 V at the five corners.
+
+The sizing also found that the plan's sink stacks at a gm/ID of 8 cannot be mirrored from the bias cell's current, because a unit at the same density would need 1.2 mm of channel at 2 nA.
+The sinks are therefore units of eight 0.42/16 µm devices at a gm/ID of 16 to 20, and their noise is the second largest line of the budget after the input pair.
+At tt the schematic meets the noise row with 0.06 µVrms to spare, and over mismatch it does not.
+

@@ -5,6 +5,7 @@ COMMANDS = {
     "netlist": "kisa_gmid.netlist",
     "tables": "kisa_gmid.tables.sweep",
     "pseudores": "kisa_gmid.pseudores.report",
+    "size": "kisa_gmid.sizing.report",
 }
 
 

@@ -15,12 +15,23 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "xschem"
 RCFILE = SCHEMATICS / "xschemrc"
 
-CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores", "lna_input_res")
+FIRST_CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores", "lna_input_res")
+AMPLIFIER_CELLS = ("lna_nstack", "lna_pstack", "lna_vcm", "lna_prbias", "lna_bias", "lna_ota",
+                   "lna_cmfb", "lna")
+CELLS = FIRST_CELLS + AMPLIFIER_CELLS
 PORTS = {
     "lna_input_pair": ["GP", "GN", "DP", "DN", "S", "VSS"],
     "lna_cap_array": ["INP", "INN", "GP", "GN", "OUTP", "OUTN", "VSS"],
     "lna_pseudores": ["PA", "PB", "NA", "NB", "G", "W", "VSS"],
     "lna_input_res": ["PA", "PB", "NA", "NB", "VSS"],
+    "lna_nstack": ["D", "G", "S", "B"],
+    "lna_pstack": ["D", "G", "S", "B"],
+    "lna_vcm": ["VDD", "VSS", "VCM"],
+    "lna_prbias": ["VDD", "VSS", "VCM", "VPR"],
+    "lna_bias": ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR"],
+    "lna_ota": ["VDD", "VSS", "GP", "GN", "OUTP", "OUTN", "VBP", "VBPC", "IREF", "VBNC", "CMC"],
+    "lna_cmfb": ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPR"],
+    "lna": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF"],
 }
 
 # W and L are netlisted as plain micrometres with ten digits, so they may
@@ -36,6 +47,11 @@ class NetlistError(RuntimeError):
     pass
 
 
+def cells_for(sizes):
+    """The cells that a sizes file sizes: all of them, or the first four for a file without the amplifier."""
+    return CELLS if sizes_file.has_amplifier(sizes) else FIRST_CELLS
+
+
 def schematic_sizes(sizes):
     """Values that the schematics read through lna_size, by key."""
     pair = sizes["input_pair"]
@@ -43,7 +59,7 @@ def schematic_sizes(sizes):
     stack = sizes["pseudores"]
     input_stack = sizes["input_res"]
     side = unit_side(caps["unit_ff"])
-    return {
+    values = {
         "input_pair.W": pair["w"] / pair["fingers"],
         "input_pair.L": pair["l"],
         "input_pair.m": int(pair["fingers"]),
@@ -56,6 +72,28 @@ def schematic_sizes(sizes):
         "input_res.W": input_stack["w"],
         "input_res.L": input_stack["l"],
     }
+    if not sizes_file.has_amplifier(sizes):
+        return values
+
+    ota, cmfb, bias = sizes["ota"], sizes["cmfb"], sizes["bias"]
+    for block in ("nunit", "punit", "vcm"):
+        values[f"{block}.W"] = sizes[block]["w"]
+        values[f"{block}.L"] = sizes[block]["l"]
+    for name in ("tail", "source", "fixed", "steered"):
+        values[f"ota.{name}_m"] = int(ota[f"{name}_units"])
+    values["cmfb.tail_m"] = int(cmfb["tail_units"])
+    values["cmfb.sense_m"] = int(cmfb["sense_units"])
+    for key, entry in (("ota.ncascode", ota["ncascode"]), ("ota.pcascode", ota["pcascode"]),
+                       ("cmfb.pair", cmfb["pair"]), ("bias.ncascode_replica", bias["ncascode_replica"])):
+        values[f"{key}.W"] = entry["w"]
+        values[f"{key}.L"] = entry["l"]
+        values[f"{key}.m"] = int(entry["m"])
+    for name in ("replica", "leak"):
+        entry = sizes["prbias"][name]
+        values[f"prbias.{name}.W"] = entry["w"]
+        values[f"prbias.{name}.L"] = entry["l"]
+        values[f"prbias.{name}.m"] = int(entry["m"])
+    return values
 
 
 def sizes_tcl(sizes):
@@ -66,10 +104,19 @@ def sizes_tcl(sizes):
     return "\n".join(lines) + "\n"
 
 
+def model_of(name):
+    return DEVICES[name]["model"]
+
+
+def chain(first, last, inner, count):
+    """Nodes of count devices in series from first to last, the inner ones numbered from first."""
+    return [first] + [f"{inner}{i}" for i in range(1, count)] + [last]
+
+
 def expected_devices(sizes):
     """The devices of each cell as the sizes file asks for them, by instance name."""
     values = schematic_sizes(sizes)
-    pair_model = DEVICES[sizes["input_pair"]["device"]]["model"]
+    pair_model = model_of(sizes["input_pair"]["device"])
     cap_model = "sky130_fd_pr__" + sizes["cap_array"]["unit"]
 
     def mos(model, nodes, block, m):
@@ -79,6 +126,11 @@ def expected_devices(sizes):
     def cap(top, bottom, m):
         return {"model": cap_model, "nodes": [top, bottom], "W": values["cap_array.W"],
                 "L": values["cap_array.L"], "m": m}
+
+    def instance(cell, nodes, m=1):
+        if len(nodes) != len(PORTS[cell]):
+            raise NetlistError(f"{cell} has {len(PORTS[cell])} ports, not {len(nodes)}")
+        return {"model": cell, "nodes": nodes, "m": m}
 
     fingers = values["input_pair.m"]
     input_pair = {
@@ -100,7 +152,7 @@ def expected_devices(sizes):
         elements = int(sizes[block]["elements"])
         if elements % 2:
             raise NetlistError(f"{block}.elements is {elements}; a mirror-symmetric stack needs an even count")
-        model = DEVICES[sizes[block]["device"]]["model"]
+        model = model_of(sizes[block]["device"])
         devices = {}
         for stack, first, last in (("P", "PA", "PB"), ("N", "NA", "NB")):
             nodes = [first] + [f"{stack}{i}" for i in range(1, elements)] + [last]
@@ -112,8 +164,115 @@ def expected_devices(sizes):
                 devices[f"XM{stack}{i}"] = mos(model, terminals, block, 1)
         return devices
 
-    return {"lna_input_pair": input_pair, "lna_cap_array": cap_array,
-            "lna_pseudores": stacks("pseudores", "G", "W"), "lna_input_res": stacks("input_res", None, "VSS")}
+    cells = {"lna_input_pair": input_pair, "lna_cap_array": cap_array,
+             "lna_pseudores": stacks("pseudores", "G", "W"), "lna_input_res": stacks("input_res", None, "VSS")}
+    if not sizes_file.has_amplifier(sizes):
+        return cells
+
+    # nstack elements run from D down to S, pstack elements from S down to D
+    nodes = chain("D", "S", "N", int(sizes["nunit"]["series"]))
+    cells["lna_nstack"] = {
+        f"XM{i}": mos(model_of(sizes["nunit"]["device"]), [nodes[i - 1], "G", nodes[i], "B"], "nunit", 1)
+        for i in range(1, len(nodes))}
+    nodes = chain("S", "D", "P", int(sizes["punit"]["series"]))
+    cells["lna_pstack"] = {
+        f"XM{i}": mos(model_of(sizes["punit"]["device"]), [nodes[i], "G", nodes[i - 1], "B"], "punit", 1)
+        for i in range(1, len(nodes))}
+
+    # diodes with gate and drain on the lower node, source and well on the upper
+    def diode_string(nodes, model, block):
+        return {f"XM{i}": mos(model, [nodes[i - 1], nodes[i - 1], nodes[i], nodes[i]], block, 1)
+                for i in range(1, len(nodes))}
+
+    cells["lna_vcm"] = diode_string(["VSS", "T1", "VCM", "T3", "T4", "VDD"],
+                                    model_of(sizes["vcm"]["device"]), "vcm")
+    # replicas of the feedback element held against the leakage of nfet drain diffusions
+    prbias = sizes["prbias"]
+    cells["lna_prbias"] = {
+        "XMR": mos(model_of(prbias["replica"]["device"]), ["VPR", "VPR", "VCM", "VCM"], "prbias.replica",
+                   int(prbias["replica"]["m"])),
+        "XML": mos(model_of(prbias["leak"]["device"]), ["VPR", "VSS", "VPR", "VSS"], "prbias.leak",
+                   int(prbias["leak"]["m"])),
+    }
+
+    bias = sizes["bias"]
+    replica = bias["ncascode_replica"]
+    lna_bias = {
+        "XIR1": instance("lna_nstack", ["IREF", "IREF", "M1", "VSS"]),
+        "XIR2": instance("lna_nstack", ["M1", "IREF", "VSS", "VSS"]),
+        "XBN": instance("lna_nstack", ["VBP", "IREF", "VSS", "VSS"]),
+        "XBP": instance("lna_pstack", ["VBP", "VBP", "VDD", "VDD"]),
+        "XPC1": instance("lna_pstack", ["A1", "VBP", "VDD", "VDD"]),
+        "XPC2": instance("lna_pstack", ["VBNC", "VBP", "A1", "VDD"]),
+        "XMCR": mos(model_of(replica["device"]), ["VBNC", "VBNC", "X", "VSS"], "bias.ncascode_replica",
+                    values["bias.ncascode_replica.m"]),
+    }
+    nodes = chain("X", "VSS", "X", int(bias["sink_replica_units"]))
+    for i in range(1, len(nodes)):
+        lna_bias[f"XSR{i}"] = instance("lna_nstack", [nodes[i - 1], "VBNC", nodes[i], "VSS"])
+    lna_bias["XNC1"] = instance("lna_nstack", ["VBPC", "IREF", "B1", "VSS"])
+    lna_bias["XNC2"] = instance("lna_nstack", ["B1", "IREF", "VSS", "VSS"])
+    nodes = chain("VDD", "VBPC", "C", int(bias["pcascode_units"]))
+    for i in range(1, len(nodes)):
+        lna_bias[f"XPR{i}"] = instance("lna_pstack", [nodes[i], "VBPC", nodes[i - 1], "VDD"])
+    lna_bias["XPRB"] = instance("lna_prbias", ["VDD", "VSS", "VCM", "VPR"])
+    cells["lna_bias"] = lna_bias
+
+    ncascode = model_of(sizes["ota"]["ncascode"]["device"])
+    pcascode = model_of(sizes["ota"]["pcascode"]["device"])
+    lna_ota = {
+        "XTAIL": instance("lna_pstack", ["S", "VBP", "VDD", "VDD"], values["ota.tail_m"]),
+        "XPAIR": instance("lna_input_pair", ["GP", "GN", "DP", "DN", "S", "VSS"]),
+    }
+    # DP folds into the OUTN branch and DN into the OUTP branch
+    for side, drain, output in (("P", "DP", "OUTN"), ("N", "DN", "OUTP")):
+        lna_ota[f"XSF{side}"] = instance("lna_nstack", [drain, "IREF", "VSS", "VSS"], values["ota.fixed_m"])
+        lna_ota[f"XSC{side}"] = instance("lna_nstack", [drain, "CMC", "VSS", "VSS"], values["ota.steered_m"])
+        lna_ota[f"XMNC{side}"] = mos(ncascode, [output, "VBNC", drain, "VSS"], "ota.ncascode",
+                                     values["ota.ncascode.m"])
+        lna_ota[f"XMPC{side}"] = mos(pcascode, [output, "VBPC", f"E{side}", "VDD"], "ota.pcascode",
+                                     values["ota.pcascode.m"])
+        lna_ota[f"XPS{side}"] = instance("lna_pstack", [f"E{side}", "VBP", "VDD", "VDD"], values["ota.source_m"])
+    cells["lna_ota"] = lna_ota
+
+    pair = model_of(sizes["cmfb"]["pair"]["device"])
+    sense = values["cmfb.sense_m"]
+    cells["lna_cmfb"] = {
+        "XCSP": cap("OUTP", "CMS", sense),
+        "XCSN": cap("OUTN", "CMS", sense),
+        "XSENSE": instance("lna_pseudores", ["OUTP", "CMS", "OUTN", "CMS", "VPR", "VCM", "VSS"]),
+        "XCT": instance("lna_pstack", ["T", "VBP", "VDD", "VDD"], values["cmfb.tail_m"]),
+        "XMA": mos(pair, ["DA", "CMS", "T", "T"], "cmfb.pair", values["cmfb.pair.m"]),
+        "XMB": mos(pair, ["CMC", "VCM", "T", "T"], "cmfb.pair", values["cmfb.pair.m"]),
+        "XDA": instance("lna_nstack", ["DA", "DA", "VSS", "VSS"]),
+        "XDB": instance("lna_nstack", ["CMC", "CMC", "VSS", "VSS"]),
+    }
+
+    cells["lna"] = {
+        "XVCM": instance("lna_vcm", ["VDD", "VSS", "VCM"]),
+        "XBIAS": instance("lna_bias", ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR"]),
+        "XOTA": instance("lna_ota", ["VDD", "VSS", "GP", "GN", "OUTP", "OUTN", "VBP", "VBPC", "IREF",
+                                     "VBNC", "CMC"]),
+        "XCMFB": instance("lna_cmfb", ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPR"]),
+        "XCAP": instance("lna_cap_array", ["INP", "INN", "GP", "GN", "OUTP", "OUTN", "VSS"]),
+        "XFB": instance("lna_pseudores", ["GP", "OUTN", "GN", "OUTP", "VPR", "VCM", "VSS"]),
+        "XIN": instance("lna_input_res", ["INP", "VSS", "INN", "VSS", "VSS"]),
+    }
+    return cells
+
+
+def drawn_counts(sizes):
+    """Counts that are drawn structure: (cell, what, sizes key, value, instance names)."""
+    if not sizes_file.has_amplifier(sizes):
+        return []
+    return [
+        ("lna_nstack", "elements in series", "nunit.series", int(sizes["nunit"]["series"]), r"XM\d+"),
+        ("lna_pstack", "elements in series", "punit.series", int(sizes["punit"]["series"]), r"XM\d+"),
+        ("lna_bias", "sink replica units", "bias.sink_replica_units",
+         int(sizes["bias"]["sink_replica_units"]), r"XSR\d+"),
+        ("lna_bias", "pfet cascode bias units", "bias.pcascode_units",
+         int(sizes["bias"]["pcascode_units"]), r"XPR\d+"),
+    ]
 
 
 def tcl_quote(text):
@@ -165,7 +324,8 @@ def run_xschem(cells, out_dir, tcl_file):
                 raise NetlistError(f"{target} names a symbol that xschem did not find")
 
 
-def netlist(sizes, out_dir, cells=CELLS):
+def netlist(sizes, out_dir, cells=None):
+    cells = cells_for(sizes) if cells is None else cells
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl_file = out_dir.parent / "sizes.tcl"
@@ -218,37 +378,49 @@ def parse_device(path, number, line):
         raise NetlistError(f"{where}: {line!r} is not a device line")
     model = positional[-1]
     kind = model.removeprefix("sky130_fd_pr__")
-    if kind not in TERMINALS:
+    if kind in TERMINALS and kind != model:
+        terminals = TERMINALS[kind]
+    elif model in PORTS:
+        terminals = len(PORTS[model])
+    else:
         raise NetlistError(f"{where}: unknown device model {model!r}")
     nodes = positional[1:-1]
-    if len(nodes) != TERMINALS[kind]:
-        raise NetlistError(f"{where}: {model} needs {TERMINALS[kind]} terminals, {positional[0]} has {len(nodes)}")
+    if len(nodes) != terminals:
+        raise NetlistError(f"{where}: {model} needs {terminals} terminals, {positional[0]} has {len(nodes)}")
     return {"name": positional[0], "model": model, "nodes": nodes, "parameters": parameters, "line": number}
 
 
 def read_netlist(path):
+    """The subcircuits of a netlist by name, in the order of the file."""
     path = Path(path)
-    subckt, ends, devices = [], [], []
+    subcircuits, current = {}, None
     for number, line in statements(path):
         word = line.split()[0].lower()
         if word == ".subckt":
-            subckt.append((number, line.split()[1:]))
+            if current is not None:
+                raise NetlistError(f"{path}:{number}: .subckt inside .subckt {current['name']}")
+            header = line.split()[1:]
+            if not header:
+                raise NetlistError(f"{path}:{number}: .subckt has no name")
+            if header[0] in subcircuits:
+                raise NetlistError(f"{path}:{number}: .subckt {header[0]} is defined twice")
+            current = {"name": header[0], "ports": header[1:], "devices": [], "line": number}
+            subcircuits[header[0]] = current
         elif word == ".ends":
-            ends.append(number)
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ends with no .subckt open")
+            current = None
         elif word.startswith("x"):
-            if len(subckt) != 1 or ends:
-                raise NetlistError(f"{path}:{number}: device outside the .subckt")
-            devices.append(parse_device(path, number, line))
+            if current is None:
+                raise NetlistError(f"{path}:{number}: device outside a .subckt")
+            current["devices"].append(parse_device(path, number, line))
         else:
             raise NetlistError(f"{path}:{number}: unexpected line {line!r}")
-    if len(subckt) != 1:
-        raise NetlistError(f"{path} has {len(subckt)} .subckt lines, not one")
-    if len(ends) != 1:
-        raise NetlistError(f"{path} has {len(ends)} .ends lines, not one")
-    header = subckt[0][1]
-    if not header:
-        raise NetlistError(f"{path}:{subckt[0][0]}: .subckt has no name")
-    return {"name": header[0], "ports": header[1:], "devices": devices}
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current['name']} has no .ends")
+    if not subcircuits:
+        raise NetlistError(f"{path} has no .subckt")
+    return subcircuits
 
 
 def plain_number(device, key, problems):
@@ -265,8 +437,6 @@ def plain_number(device, key, problems):
 def compare(cell, netlisted, expected):
     """Every difference between a parsed netlist and the devices that the sizes file asks for."""
     problems = []
-    if netlisted["name"] != cell:
-        problems.append(f".subckt is named {netlisted['name']}, not {cell}")
     if netlisted["ports"] != PORTS[cell]:
         problems.append(f"ports are {' '.join(netlisted['ports'])}, not {' '.join(PORTS[cell])}")
 
@@ -291,10 +461,16 @@ def compare(cell, netlisted, expected):
         if device["nodes"] != want["nodes"]:
             problems.append(f"{name} connects {' '.join(device['nodes'])}, not {' '.join(want['nodes'])}")
         for key in ("W", "L"):
+            if key not in want:
+                continue
             value = plain_number(device, key, problems)
             if value is not None and abs(value - want[key]) > TOLERANCE:
                 problems.append(f"{name} {key}={value:g} um, the sizes give {want[key]:g} um")
-        multiplier = plain_number(device, "m", problems)
+        # an instance of a cell whose symbol prints no m is a single one
+        if device["model"] in PORTS and "m" not in device["parameters"]:
+            multiplier = 1.0
+        else:
+            multiplier = plain_number(device, "m", problems)
         if multiplier is not None and multiplier != want["m"]:
             problems.append(f"{name} m={multiplier:g}, the sizes give {want['m']}")
         for alias in ("mult", "MF"):
@@ -309,13 +485,44 @@ def compare(cell, netlisted, expected):
     return problems
 
 
-def check(sizes, out_dir, cells=CELLS):
+def compare_file(cell, path, subcircuits, expected, counts=()):
+    """Every difference between a netlist file of a cell, with the cells inside it, and the sizes."""
+    problems = []
+    first = next(iter(subcircuits))
+    if first != cell:
+        problems.append(f".subckt is named {first}, not {cell}")
+    if cell not in subcircuits:
+        return problems
+    for name, subcircuit in subcircuits.items():
+        prefix = "" if name == cell else f"{name}: "
+        if name not in expected:
+            problems.append(f".subckt {name} is not a cell that these sizes describe")
+            continue
+        problems += [prefix + problem for problem in compare(name, subcircuit, expected[name])]
+        for owner, what, key, value, pattern in counts:
+            if owner == name:
+                drawn = sum(1 for device in subcircuit["devices"] if re.fullmatch(pattern, device["name"]))
+                if drawn != value:
+                    problems.append(f"{prefix}draws {drawn} {what}, {key} is {value}")
+        for device in subcircuit["devices"]:
+            if device["model"] in PORTS and device["model"] not in subcircuits:
+                problems.append(f"{prefix}{device['name']} instantiates {device['model']}, "
+                                f"which {Path(path).name} does not define")
+    return problems
+
+
+def check(sizes, out_dir, cells=None):
+    cells = cells_for(sizes) if cells is None else cells
     expected = expected_devices(sizes)
+    counts = drawn_counts(sizes)
     failures = []
     for cell in cells:
+        if cell not in expected:
+            failures.append(f"{cell}: the sizes file has no blocks for it")
+            continue
         path = Path(out_dir) / f"{cell}.spice"
         try:
-            problems = compare(cell, read_netlist(path), expected[cell])
+            problems = compare_file(cell, path, read_netlist(path), expected, counts)
         except NetlistError as error:
             problems = [str(error)]
         failures += [f"{cell}: {problem}" for problem in problems]
@@ -328,9 +535,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m kisa_gmid.netlist",
         description="Netlist the LNA cell schematics with xschem and compare every device with the sizes file.")
-    parser.add_argument("--sizes", default="design/lna.nominal.json", help="sizes file (JSON)")
+    parser.add_argument("--sizes", default="design/lna.sizes.json", help="sizes file (JSON)")
     parser.add_argument("--out", default="build/netlist", help="folder for <cell>.spice; sizes.tcl goes beside it")
-    parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS))
+    parser.add_argument("--cells", nargs="+", choices=CELLS,
+                        help="cells to netlist; by default every cell that the sizes file sizes")
     parser.add_argument("--check-only", action="store_true", help="compare the netlists already in --out")
     args = parser.parse_args(argv)
 

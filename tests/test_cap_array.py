@@ -11,7 +11,7 @@ from kisa_gmid.layout.cells import cap_array
 from kisa_gmid.layout.tech import LABELS, LAYERS, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
-NOMINAL = json.loads((ROOT / "design" / "lna.nominal.json").read_text())
+NOMINAL = json.loads((ROOT / "tests" / "cases" / "lna.nominal.json").read_text())
 
 # plate nets of each group: top (capm), bottom (met3)
 PLATES = {

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "lna_cap_array.spice"
-NOMINAL = json.loads((ROOT / "design" / "lna.nominal.json").read_text())
+NOMINAL = json.loads((ROOT / "tests" / "cases" / "lna.nominal.json").read_text())
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TOLERANCE = 0.05
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -10,7 +10,7 @@ from kisa_gmid.layout import centroid_pair
 from kisa_gmid.layout.cells import input_pair
 from kisa_gmid.layout.tech import LABELS, LAYERS, LayoutError
 
-NOMINAL = Path(__file__).resolve().parents[1] / "design" / "lna.nominal.json"
+NOMINAL = Path(__file__).resolve().parents[1] / "tests" / "cases" / "lna.nominal.json"
 GRID = 0.005
 CHAIN = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
 

@@ -30,7 +30,7 @@ def band_fraction(low, high, pole):
     return 2 / math.pi * (math.atan(high / pole) - math.atan(low / pole))
 
 
-def noise_deck(load, injector_g=None):
+def noise_deck(load, injector_g=None, altered_g=None):
     lines = ["noise of a capacitor in parallel with a conductance",
              f".include {INJECTOR}",
              f".temp {TEMPERATURE}",
@@ -40,8 +40,11 @@ def noise_deck(load, injector_g=None):
     if injector_g is not None:
         lines.append(f"x_injector node 0 noise_injector g={injector_g}")
     lines += [".control",
-              "set num_threads=1",
-              f"noise v(node) i_probe dec 20 {LOW} {HIGH}",
+              "set num_threads=1"]
+    if altered_g is not None:
+        # as benches/noise.sp sets each injector once the operating point is known
+        lines += ["op", f"alter @r.x_injector.r_noise[resistance] = 1/{altered_g}"]
+    lines += [f"noise v(node) i_probe dec 20 {LOW} {HIGH}",
               "setplot noise1",
               "let low_frequency = frequency[0]",
               "let low_density = onoise_spectrum[0]^2",
@@ -58,10 +61,11 @@ def noise_deck(load, injector_g=None):
 NOISELESS = f"r_load node 0 {1 / CONDUCTANCE} noisy=0"
 NOISY = f"r_load node 0 {1 / CONDUCTANCE}"
 CASES = {
-    "injector": (NOISELESS, CONDUCTANCE),
-    "injector_four_times": (NOISELESS, 4 * CONDUCTANCE),
-    "noiseless_alone": (NOISELESS, None),
-    "noisy_resistor": (NOISY, None),
+    "injector": (NOISELESS, CONDUCTANCE, None),
+    "injector_four_times": (NOISELESS, 4 * CONDUCTANCE, None),
+    "injector_altered": (NOISELESS, CONDUCTANCE / 1000, CONDUCTANCE),
+    "noiseless_alone": (NOISELESS, None, None),
+    "noisy_resistor": (NOISY, None, None),
 }
 
 
@@ -69,8 +73,8 @@ CASES = {
 def noise(tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise_injector")
     results = {}
-    for name, (load, injector_g) in CASES.items():
-        log = spice.run(noise_deck(load, injector_g), folder / name, name)
+    for name, (load, injector_g, altered_g) in CASES.items():
+        log = spice.run(noise_deck(load, injector_g, altered_g), folder / name, name)
         results[name] = {key: figure(log, key) for key in ("low_frequency", "low_density", "total")}
     return results
 
@@ -94,6 +98,13 @@ def test_four_times_the_injector_gives_four_times_the_density(noise):
     assert ratio == pytest.approx(4, rel=TOLERANCE)
     expected = 4 * KT / CAPACITANCE * band_fraction(LOW, HIGH, POLE)
     assert noise["injector_four_times"]["total"] == pytest.approx(expected, rel=TOLERANCE)
+
+
+def test_an_injector_set_by_alter_after_the_operating_point_gives_kt_over_c(noise):
+    expected = KT / CAPACITANCE * band_fraction(LOW, HIGH, POLE)
+    assert noise["injector_altered"]["total"] == pytest.approx(expected, rel=TOLERANCE)
+    for key in ("low_density", "total"):
+        assert noise["injector_altered"][key] == pytest.approx(noise["injector"][key], rel=1e-3)
 
 
 def test_noiseless_conductance_is_noiseless(noise):

@@ -47,7 +47,7 @@ def write(layouts, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kisa_gmid.layout.build",
                                      description="Draw the LNA cells into GDS files.")
-    parser.add_argument("--sizes", default="design/lna.nominal.json")
+    parser.add_argument("--sizes", default="design/lna.sizes.json")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("cells", nargs="*", help="cells to draw; all when none are named")
     args = parser.parse_args(argv)

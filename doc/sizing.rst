@@ -1,0 +1,92 @@
+LNA sizing
+==========
+
+``kisa-gmid size`` sizes the whole LNA from the specification and the device tables.
+It reads the current and noise limits from signoff/lna.limits.toml, the bridge from kisa_gmid.bridge, the device tables from build/tables and the pseudo-resistor table from build/pseudores.
+It writes build/sizing/lna.sizes.json and build/sizing/report.md.
+design/lna.sizes.json is the committed copy of the sizes file, which the schematics and layouts read, and the sign-off compares it with the rebuilt one.
+The sizes file names its generator and the command that wrote it.
+
+Circuit
+-------
+
+The LNA is the folded cascode of the plan with a PMOS input pair.
+Current sources and sinks are built from two kinds of unit, each a series stack of the longest tabled device at the least width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Structure
+   * - Sink unit
+     - Eight nfet_01v8 of 0.42/16 µm in series, 2 nA at the sink gate voltage.
+   * - Source unit
+     - Four pfet_01v8 of 0.42/16 µm in series, 2 nA at VBP.
+   * - Input pair
+     - pfet_01v8 fingers of 4.5 µm in one n-well on the common source, a tail of source units.
+   * - Folding sinks
+     - Per side, sink units on the IREF gate voltage and two steered units on the CMFB output.
+   * - Cascodes
+     - One nfet_01v8 and one pfet_01v8 per side at 2 nA.
+   * - CMFB
+     - MIM sense capacitors and a pseudo-resistor pair onto a sense node, a PMOS error pair against VCM on two source units, and a sink-unit diode that drives the steered sinks.
+   * - Bias cell
+     - IREF of 1 nA into two sink units in series, a source-unit diode for VBP, a cascode replica on triode sink units for VBNC, a source-unit diode chain for VBPC, and the VPR generator.
+   * - VPR generator
+     - Four diode-connected pseudo-resistor elements from VCM, held against the leakage of four nfet drain diffusions to VSS, so that the feedback channels follow the junctions over temperature.
+   * - VCM divider
+     - Five pfet_01v8 diodes, each in its own n-well, tapped at two fifths of VDD.
+
+The stack depths, the unit current, IREF and the unit counts of the CMFB are drawn structure.
+The schematic draws the same structure and reads every width, length and count from the sizes file.
+
+Procedure
+---------
+
+The sizing runs in this order.
+
+1. The current budget keeps the output branches, the CMFB, the bias cell and the divider at their drawn currents and gives the input pair what remains of 95% of the current limit, in whole pairs of source units.
+   A limit that leaves less than four units for the pair is refused with an error, and no sizes file is written.
+2. Cin follows from the gain of 8 from VIN with one unit capacitor of 50 fF for Cf and the bridge's Cs.
+3. The PMOS cascode is sized for a gm/ID of 22 S/A at 2 nA and 0.5 µm.
+4. The divider diode is the shortest of 0.35 µm to 1 µm at 4.5 µm whose string current stays under 0.25 nA at every corner.
+5. The NMOS cascode is the shortest of 0.5 µm, 1 µm and 2 µm and then the narrowest of 1 µm to 64 µm, and the VBNC replica sits on the fewest sink units, that leave the folding sinks and the NMOS cascodes at least 20 mV over their 98% point at every corner, with the outputs at VCM minus 0.2 V.
+6. The VBPC chain has the fewest source units that leave the output sources and the PMOS cascodes the same margin, with the outputs at VCM plus 0.2 V.
+7. The input pair is the width and length, from 8 to 96 fingers in steps of 8 for the common-centroid layout and 0.35 µm to 1.4 µm, that gives the least total noise at the worst of tt and the cold corners.
+   The hot corners do not steer the choice, because their junction floor alone is over the noise row.
+
+The equations are sympy expressions in kisa_gmid/sizing/equations.py, turned into functions and evaluated against the table lookups.
+
+Device model
+------------
+
+Each device is read from the tables at its current density.
+A series stack of k devices of length L is taken as one device of length kL.
+At equal gate voltage it carries the current that one device of length L carries at k times the density, so its gm and channel thermal noise are 1/k of that device's, its gds 1/k², its flicker current noise 1/k³ and its gate capacitance k times.
+The saturation voltage is the VDS at which a device carries 98% of its saturated current, where the saturated current is the straight line through the table's points at 0.9 V and 1.5 V.
+The tables hold VSB up to 0.5 V, and the sizing solves every node within that range.
+
+Noise budget
+------------
+
+The noise of the OTA's own devices is referred to the differential OTA input through the pair's gm, and to VIN through the noise gain (Cseries + Cf + Cgg) / Cseries.
+Cgg is the whole gate capacitance of one pair device, because its source and its n-well are both the common source, which is an AC ground for the differential signal.
+The cascodes are left out, because their sources see the high impedance of the sinks and the output sources.
+The junction floor takes the study's smallest p+ diffusion on each OTA input, referred through Cseries, and the chosen input path on each proof mass, referred through Cs.
+The feedback channels are the study's gate-biased two-element path at the bias where its DC transfer is 0.25, which is where the VPR generator holds it.
+That figure includes the path's own junction, which the floor already counts, so the channel line is the difference.
+
+Report
+------
+
+build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a sink unit, an NMOS cascode and a source unit, the loop crossover, the folding-node pole and the high-pass corner, and the noise budget line by line.
+Its last section lists every row that a corner cannot meet, with the figure and the cause.
+
+Limits of the prediction
+------------------------
+
+The report is a prediction from the tables.
+The op and noise benches measure the schematic, and the comparison at one point is in tests/test_benches.py.
+The stack model holds for long devices and leaves out the drain-induced barrier lowering of each device in a stack.
+The feedback-channel line rests on the pseudo-resistor study's paths and on the generator's design transfer, not on the generator itself.

@@ -1,0 +1,65 @@
+import math
+
+import sympy
+
+# capacitors and gain
+Cs, Cin, Cf, Cgs, Cload = sympy.symbols("C_s C_in C_f C_gs C_load", positive=True)
+Cseries = Cs * Cin / (Cs + Cin)
+gain = Cseries / Cf
+cin_for_gain = sympy.solve(sympy.Eq(gain, sympy.Symbol("A", positive=True)), Cin)[0]
+noise_gain = (Cseries + Cf + Cgs) / Cseries
+feedback_factor = Cf / (Cf + Cseries + Cgs)
+
+# currents
+Itail, Isource, Icmfb, Ibias, Idivider, Igenerator = sympy.symbols(
+    "I_tail I_source I_cmfb I_bias I_divider I_generator", nonnegative=True)
+supply_current = Itail + 2 * Isource + Icmfb + Ibias + Idivider + Igenerator
+sink_current = Itail / 2 + Isource
+
+# noise of one half circuit, referred to the differential OTA input and then to VIN
+gm_pair = sympy.Symbol("g_m", positive=True)
+S_pair, S_sink, S_source = sympy.symbols("S_pair S_sink S_source", nonnegative=True)
+ota_density = 2 * (S_pair + S_sink + S_source) / gm_pair ** 2
+vin_density = ota_density * noise_gain ** 2
+
+# a noise current at a high-impedance node, referred to VIN through the capacitor that carries the signal
+f = sympy.Symbol("f", positive=True)
+S_node, C_node = sympy.symbols("S_node C_node", positive=True)
+node_density = S_node / (2 * sympy.pi * f * C_node) ** 2
+
+# poles
+gm_cascode, C_fold, C_out = sympy.symbols("g_mc C_fold C_out", positive=True)
+folding_pole = gm_cascode / (2 * sympy.pi * C_fold)
+effective_load = Cload + Cf * (1 - feedback_factor)
+crossover = feedback_factor * gm_pair / (2 * sympy.pi * effective_load)
+high_pass_corner = sympy.Symbol("G_fb", positive=True) / (2 * sympy.pi * Cf)
+
+
+def numeric(expression, *symbols):
+    return sympy.lambdify(symbols, expression, "math")
+
+
+cseries = numeric(Cseries, Cs, Cin)
+closed_loop_gain = numeric(gain, Cs, Cin, Cf)
+input_capacitance = numeric(cin_for_gain, Cs, Cf, sympy.Symbol("A", positive=True))
+ota_noise_gain = numeric(noise_gain, Cs, Cin, Cf, Cgs)
+beta = numeric(feedback_factor, Cs, Cin, Cf, Cgs)
+total_current = numeric(supply_current, Itail, Isource, Icmfb, Ibias, Idivider, Igenerator)
+sink = numeric(sink_current, Itail, Isource)
+vin_noise_density = numeric(vin_density, S_pair, S_sink, S_source, gm_pair, Cs, Cin, Cf, Cgs)
+node_noise_density = numeric(node_density, S_node, C_node, f)
+fold_pole = numeric(folding_pole, gm_cascode, C_fold)
+loop_crossover = numeric(crossover, gm_pair, Cs, Cin, Cf, Cgs, Cload)
+feedback_high_pass = numeric(high_pass_corner, sympy.Symbol("G_fb", positive=True), Cf)
+
+
+def band_power(white, flicker_at, reference, exponent, low, high):
+    """Integral over low to high of white + flicker_at (reference/f)^exponent."""
+    if not low < high:
+        raise ValueError(f"the band {low} to {high} Hz is empty")
+    power = white * (high - low)
+    if abs(exponent - 1) < 1e-9:
+        power += flicker_at * reference * math.log(high / low)
+    else:
+        power += flicker_at * reference ** exponent * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+    return power
