@@ -84,11 +84,18 @@ def device_names(vectors, prefix=DEVICES):
     return names
 
 
+# The pseudo-resistor elements are left out of the corner: their noise is
+# the injectors', and the kit's own share of it would count as thermal.
+PSEUDO_RESISTORS = dict(GROUPS)["pseudo-resistors, kit"]
+
+
 def flicker_and_thermal(vectors):
     """Summed flicker and thermal output power densities of the amplifier's MOS devices."""
     flicker = 0
     thermal = 0
     for device in device_names(vectors):
+        if device.startswith(PSEUDO_RESISTORS):
+            continue
         flicker = flicker + vector(vectors, f"{device}.{FLICKER}") ** 2
         thermal = thermal + sum(vector(vectors, f"{device}.{part}") ** 2 for part in THERMAL)
     return flicker, thermal

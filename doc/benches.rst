@@ -42,7 +42,8 @@ Noise bench
 benches/noise.sp drives the LNA from the bridge in its Thevenin form, VIN/2 on each side behind Cs = 0.5 pF, with 1 pF on each output.
 It prints vn_uvrms, the noise referred to VIN over 5 Hz to 200 Hz, as the integral of the input-referred density.
 ngspice's own inoise_total refers each step of the sweep to the gain at its upper end, which reads 2% low at ss_hot, so it is not used.
-benches/noise_post.py reads the deck's wide noise run and prints flicker_corner_hz, the highest frequency at which the summed flicker density of the MOS devices equals their summed thermal density.
+benches/noise_post.py reads the deck's wide noise run and prints flicker_corner_hz, the highest frequency at which the summed flicker density of the amplifier's MOS devices equals their summed thermal density.
+The pseudo-resistor elements are left out of both sums, because their noise is the injectors', and the kit's small share of it would otherwise count as thermal noise and pull the corner below 1 Hz at 100 °C.
 
 The kit's BSIM4 junctions carry no noise, and its gate-biased channels far less than 4kT G, so the deck adds noise-only injectors from benches/noise_injector.sp.
 
@@ -91,7 +92,7 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` on the sch
      - 290.9
 
 Over 30 mismatch samples at tt, iq_na stays at or below 38.15 nA and vn_uvrms lies between 11.2 µVrms and 13.3 µVrms, with 21 samples over the 12 µVrms row.
-The flicker corner is 58.6 Hz at ss_cold, against the 20 Hz of its stretch row.
+The flicker corner lies between 34.4 Hz (ff_hot) and 58.6 Hz (ss_cold), against the 20 Hz of its stretch row.
 
 At tt the noise is split as the post script's breakdown gives it, in µVrms referred to VIN: input pair 7.53, folding sinks 5.20, cascodes 2.57, output sources and tail 1.83, junction injectors 5.43 and channel injectors 4.31.
 At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms, and the feedback channels add about 165 µVrms.

@@ -353,6 +353,8 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` and fro
      - The bias cell is a wide-swing cascode bias, with the NMOS cascode replica on three sink units in triode.
        The sizing report checks every current source against its 98% point with the outputs at VCM plus and minus 0.2 V, and tests/test_sizing.py has cases 1 mV past that margin on each side.
        On the schematic the iq row is met at every corner, from 36.27 nA to 36.53 nA.
+       The bias cell has no start-up path, which the plan asks for: IREF is forced from outside, so no branch of the cell can rest at zero current, and the VPR generator has one resting state by the study's sweep.
+       The power-up bench of the next issue is the check.
    * - DR-17
      - The sizing budget and the noise bench both sum the four high-impedance nodes.
        At 100 °C the junction injectors give the floor by hand within 2%, but the bench total is about 1.3 times the floor because the feedback channels add about 165 µVrms.

@@ -238,8 +238,9 @@ def expected_devices(sizes):
     pair = model_of(sizes["cmfb"]["pair"]["device"])
     sense = values["cmfb.sense_m"]
     cells["lna_cmfb"] = {
-        "XCSP": cap("OUTP", "CMS", sense),
-        "XCSN": cap("OUTN", "CMS", sense),
+        # top plates on the sense node, bottom plates and their parasitics on the outputs
+        "XCSP": cap("CMS", "OUTP", sense),
+        "XCSN": cap("CMS", "OUTN", sense),
         "XSENSE": instance("lna_pseudores", ["OUTP", "CMS", "OUTN", "CMS", "VPR", "VCM", "VSS"]),
         "XCT": instance("lna_pstack", ["T", "VBP", "VDD", "VDD"], values["cmfb.tail_m"]),
         "XMA": mos(pair, ["DA", "CMS", "T", "T"], "cmfb.pair", values["cmfb.pair.m"]),

@@ -454,6 +454,19 @@ def test_the_corner_of_one_over_f_on_a_flat_floor():
     assert post.corner(frequency, 30 / frequency, np.ones_like(frequency)) == pytest.approx(30, rel=1e-9)
 
 
+def test_the_pseudo_resistor_elements_stay_out_of_the_flicker_corner():
+    def device(name, flicker, thermal):
+        vectors = {name: np.ones(2), f"{name}.{post.FLICKER}": np.full(2, flicker)}
+        vectors.update({f"{name}.{part}": np.zeros(2) for part in post.THERMAL})
+        vectors[f"{name}.id"] = np.full(2, thermal)
+        return vectors
+
+    amplifier = device("onoise.m.xlna.xota.xpair.xm1.msky130_fd_pr__pfet_01v8", 3.0, 4.0)
+    element = device("onoise.m.xlna.xfb.xmp1.msky130_fd_pr__pfet_01v8", 12.0, 5.0)
+    flicker, thermal = post.flicker_and_thermal({**amplifier, **element})
+    assert np.allclose(flicker, 9.0) and np.allclose(thermal, 16.0)
+
+
 def test_a_spectrum_with_crossings_in_both_orders_gives_the_greater():
     frequency = np.array([1.0, 2, 4, 8, 16, 32, 64])
     high_first = np.array([4.0, 0.25, 0.25, 4, 4, 0.25, 0.25])

@@ -334,7 +334,7 @@ def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
     divider = amplifier_netlisted / "lna_vcm.spice"
     assert device_line(divider, "XM2").startswith("XM2 T1 T1 VCM VCM sky130_fd_pr__pfet_01v8 L=0.5 W=4.5 ")
     cmfb = amplifier_netlisted / "lna_cmfb.spice"
-    assert device_line(cmfb, "XCSP") == "XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1"
+    assert device_line(cmfb, "XCSP") == "XCSP CMS OUTP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1"
     assert device_line(cmfb, "XMA").endswith("mult=2 m=2")
 
     # the replicas diode-connected from VCM, the leak nfets off with both diffusions on VPR

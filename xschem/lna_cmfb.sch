@@ -6,10 +6,10 @@ S {}
 E {}
 T {Top plates (first terminal) on the outputs, bottom plates on CMS.
 Pair n-wells on the common source T.} -760 140 0 0 0.3 0.3 {}
-N -480 -290 -480 -320 {lab=OUTP}
-N -240 -290 -240 -320 {lab=OUTN}
-N -480 -230 -480 -200 {lab=CMS}
-N -240 -230 -240 -200 {lab=CMS}
+N -480 -290 -480 -320 {lab=CMS}
+N -240 -290 -240 -320 {lab=CMS}
+N -480 -230 -480 -200 {lab=OUTP}
+N -240 -230 -240 -200 {lab=OUTN}
 N -440 -40 -480 -40 {lab=OUTP}
 N -440 0 -480 0 {lab=OUTN}
 N -200 -40 -160 -40 {lab=CMS}
@@ -85,10 +85,10 @@ spiceprefix=X
 }
 C {lna_nstack.sym} 60 0 0 0 {name=XDA m=1}
 C {lna_nstack.sym} 340 0 0 0 {name=XDB m=1}
-C {lab_pin.sym} -480 -320 0 0 {name=l1 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -240 -320 0 0 {name=l2 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -480 -200 0 0 {name=l3 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} -240 -200 0 0 {name=l4 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} -480 -320 0 0 {name=l1 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} -240 -320 0 0 {name=l2 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} -480 -200 0 0 {name=l3 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -240 -200 0 0 {name=l4 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -480 -40 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -480 0 0 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -160 -40 0 1 {name=l7 sig_type=std_logic lab=CMS}
