@@ -73,6 +73,8 @@ Noise budget
 The noise of the OTA's own devices is referred to the differential OTA input through the pair's gm, and to VIN through the noise gain (Cseries + Cf + Cgg) / Cseries.
 Cgg is the whole gate capacitance of one pair device, because its source and its n-well are both the common source, which is an AC ground for the differential signal.
 The cascodes are left out, because their sources see the high impedance of the sinks and the output sources.
+The noise bench nevertheless finds 2.8 µVrms from them at tt, because the pair's own gds lowers the impedance at the folding node.
+A trial that added a cascode line to the budget, with the table's gds of the sink units, moved the pair from 24 to 16 fingers, which the noise bench measured at 11.97 µVrms at tt against 11.94 µVrms, so the line was not kept.
 The junction floor takes the study's smallest p+ diffusion on each OTA input, referred through Cseries, and the chosen input path on each proof mass, referred through Cs.
 The feedback channels are the study's gate-biased two-element path at the bias where its DC transfer is 0.25, which is where the VPR generator holds it.
 That figure includes the path's own junction, which the floor already counts, so the channel line is the difference.
@@ -80,7 +82,7 @@ That figure includes the path's own junction, which the floor already counts, so
 Report
 ------
 
-build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a sink unit, an NMOS cascode and a source unit, the loop crossover, the folding-node pole and the high-pass corner, and the noise budget line by line.
+build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a tail unit, a sink unit, both cascodes, an output source unit, a CMFB pair device and the VBNC replica, the loop crossover, the folding-node pole and the high-pass corner, and the noise budget line by line.
 Its last section lists every row that a corner cannot meet, with the figure and the cause.
 
 Limits of the prediction
@@ -89,4 +91,5 @@ Limits of the prediction
 The report is a prediction from the tables.
 The op and noise benches measure the schematic, and the comparison at one point is in tests/test_benches.py.
 The stack model holds for long devices and leaves out the drain-induced barrier lowering of each device in a stack.
+Against ngspice at tt, it reads the gm of a sink unit about 18% high and its gds about 3.3 times low, so the sink line of the budget is pessimistic.
 The feedback-channel line rests on the pseudo-resistor study's paths and on the generator's design transfer, not on the generator itself.

@@ -348,7 +348,8 @@ def pair_noise(design, corner, pair, fold):
                       folder=design.folder)
     sink_units = design.currents["sink_units"]
     unit = design.point("nunit", corner, UNIT_CURRENT, vds=fold)
-    source = design.point("punit", corner, UNIT_CURRENT, vds=0.5)
+    top = top_voltages(design, corner, design.pcascode_units)
+    source = design.point("punit", corner, UNIT_CURRENT, vds=VDD - top["source_drain"])
     ng = equations.ota_noise_gain(design.cs, design.cin, design.cf, p.cgg)
 
     def band(point_, count=1):
@@ -469,11 +470,24 @@ def evaluate(design, corner):
         "high-pass corner": equations.feedback_high_pass(
             noise["feedback"]["resistance"] ** -1 * FEEDBACK_TRANSFER, design.cf),
     }
+    pcascode = design.point("pcascode", name, UNIT_CURRENT, vds=top["source_drain"] - design.vcm,
+                            vsb=VDD - top["source_drain"])
+    tail_unit = design.point("punit", name, UNIT_CURRENT, vds=tail_vsd)
+    # the error pair's drains sit on sink-unit diodes
+    cmc = design.point("nunit", name, UNIT_CURRENT, vds=0.6).vgs
+    cmfb_device = devices.point("pfet_01v8", name, width=cmfb_pair["w"] * cmfb_pair["m"], length=cmfb_pair["l"],
+                                current=UNIT_CURRENT, vds=cmfb_source - cmc, folder=design.folder)
+    replica = design.point("ncascode_replica", name, UNIT_CURRENT / 2, vds=fold["vbnc"] - fold["fold"],
+                           vsb=fold["fold"])
     rows = [
         ("input pair, each", pair, ota["vs"] - fold["fold"]),
+        ("tail unit", tail_unit, tail_vsd),
         ("folding sink unit", unit, fold["fold"]),
         ("NMOS cascode", cascode, low_output - fold["fold"]),
+        ("PMOS cascode", pcascode, top["source_drain"] - design.vcm),
         ("output source unit", ota["source"], VDD - top["source_drain"]),
+        ("CMFB pair, each", cmfb_device, cmfb_source - cmc),
+        ("VBNC replica", replica, fold["vbnc"] - fold["fold"]),
     ]
     return {"corner": corner, "fold": fold, "top": top, "noise": noise, "headroom": headroom,
             "currents": currents, "iq": sum(currents.values()), "poles": poles, "rows": rows}

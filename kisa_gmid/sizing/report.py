@@ -134,6 +134,9 @@ def main(argv=None):
 
     start = time.monotonic()
     out = Path(args.out)
+    # a failed run leaves no older output behind to be taken for its own
+    for name in ("lna.sizes.json", "report.md"):
+        (out / name).unlink(missing_ok=True)
     try:
         limits = lna.read_limits(args.limits)
         pseudores = lna.load_pseudores(args.pseudores)
@@ -146,11 +149,11 @@ def main(argv=None):
         print(f"size: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    (out / "report.md").write_text(text)
     path = out / "lna.sizes.json"
     temporary = path.with_suffix(".partial")
     temporary.write_text(json.dumps(sizes, indent=2) + "\n")
     temporary.replace(path)
+    (out / "report.md").write_text(text)
     for r in results:
         print(f"{r['corner']['name']}: {r['iq'] * 1e9:.3g} nA, {r['noise']['total'] * 1e6:.3g} uVrms")
     print(f"size: wrote {path} and {out / 'report.md'} in {time.monotonic() - start:.0f} s")
