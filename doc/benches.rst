@@ -94,6 +94,6 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` on the sch
 Over 30 mismatch samples at tt, iq_na stays at or below 38.15 nA and vn_uvrms lies between 11.2 µVrms and 13.3 µVrms, with 21 samples over the 12 µVrms row.
 The flicker corner lies between 34.4 Hz (ff_hot) and 58.6 Hz (ss_cold), against the 20 Hz of its stretch row.
 
-At tt the noise is split as the post script's breakdown gives it, in µVrms referred to VIN: input pair 7.53, folding sinks 5.20, cascodes 2.57, output sources and tail 1.83, junction injectors 5.43 and channel injectors 4.31.
+A run of benches/noise.sp at tt, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.43 and channel injectors 4.32.
 At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms, and the feedback channels add about 165 µVrms.
 The bench total is therefore about 1.3 times the floor by hand, so the plan's comparison of the 100 °C figure with the floor within 20% does not hold, and tests/test_benches.py keeps that case as a listed miss.
