@@ -3,7 +3,8 @@ LNA benches
 
 The benches are plain ngspice decks in benches/, which ``signoff run signoff/lna.toml`` runs on the LNA at every locked corner and over 30 mismatch samples at tt.
 Until the LNA is laid out in step 5 they run on its schematic netlist, build/netlist/lna.spice.
-A deck names the kit library but no netlist, because the sign-off supplies the cells; the tests in tests/test_benches.py add the netlist when they run a deck on their own.
+A deck names the kit library but no netlist, because the sign-off supplies the cells.
+The tests in tests/test_benches.py add the netlist when they run a deck on their own.
 
 Common settings
 ---------------

@@ -361,7 +361,8 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` and fro
        The plan's comparison of the total with the floor within 20% therefore fails and is kept as a listed miss in tests/test_benches.py.
    * - DR-18
      - reltol is 1e-5 for every bench, the divider taps carry a .nodeset, and ``optran 1 1 1 0 0 0`` turns off the transient operating point, so a failed operating point voids the run.
-       The review's case at ss and 27 °C gives VCM at 0.720 V through the op bench's settings, and a case that still falls back without the optran line (ss at 0 °C, reltol 1e-6) fails with it; both are tests.
+       The review's case at ss and 27 °C gives VCM at 0.720 V through the op bench's settings, and a case that still falls back without the optran line (ss at 0 °C, reltol 1e-6) fails with it.
+       Both are tests.
        The op bench prints VCM, 0.710 V to 0.721 V at the five corners.
 
 The sizing also found that the plan's sink stacks at a gm/ID of 8 cannot be mirrored from the bias cell's current, because a unit at the same density would need 1.2 mm of channel at 2 nA.
