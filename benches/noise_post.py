@@ -6,6 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The sign-off runs this script by its path, also in copies of the project,
+# so the package comes from this project and not from wherever it was installed.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kisa_gmid import spice  # noqa: E402
+
 WIDE = "noise_wide.raw"
 BAND = "noise_band.raw"
 DEVICES = "onoise.m.xlna."
@@ -33,40 +38,10 @@ class PostError(RuntimeError):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file of one real plot, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"no raw file at {path}")
-    lines = path.read_text().splitlines()
     try:
-        header = {}
-        index = 0
-        while not lines[index].startswith("Variables:"):
-            key, _, value = lines[index].partition(":")
-            header[key.strip()] = value.strip()
-            index += 1
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        if header.get("Flags") != "real":
-            raise PostError(f"{path} is not a real plot")
-        names = [lines[index + 1 + number].split()[1] for number in range(count)]
-        index += 1 + count
-        if not lines[index].startswith("Values:"):
-            raise ValueError("no Values line")
-        words = " ".join(lines[index + 1:]).split()
-    except (IndexError, KeyError, ValueError) as error:
-        raise PostError(f"{path} is not an ASCII raw file: {error}") from None
-    if len(words) != points * (count + 1):
-        raise PostError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
-    try:
-        values = np.array([float(word) for word in words]).reshape(points, count + 1)
-    except ValueError as error:
-        raise PostError(f"{path} holds a word that is not a number: {error}") from None
-    if not np.all(np.isfinite(values)):
-        raise PostError(f"{path} holds a number that is not finite")
-    if not np.array_equal(values[:, 0], np.arange(points)):
-        raise PostError(f"{path} has its points out of order")
-    return {name: values[:, number + 1] for number, name in enumerate(names)}
+        return spice.read_raw(path)
+    except spice.SpiceError as error:
+        raise PostError(str(error)) from None
 
 
 def vector(vectors, name):

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 
 # The kit's own start-up settings, with one thread for every run.
@@ -69,3 +71,38 @@ def number(text):
     if value != value or value in (float("inf"), float("-inf")):
         raise SpiceError(f"{text!r} is not a finite number")
     return value
+
+
+def read_raw(path, what="raw file"):
+    """Vectors of an ASCII raw file of one real plot, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no {what} at {path}")
+    lines = path.read_text().splitlines()
+    try:
+        header = {}
+        index = 0
+        while not lines[index].startswith("Variables:"):
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+            index += 1
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        if header.get("Flags") != "real":
+            raise SpiceError(f"{path} is not a real plot")
+        names = [lines[index + 1 + number].split()[1] for number in range(count)]
+        index += 1 + count
+        if not lines[index].startswith("Values:"):
+            raise ValueError("no Values line")
+        words = " ".join(lines[index + 1:]).split()
+    except (IndexError, KeyError, ValueError) as error:
+        raise SpiceError(f"{path} is not an ASCII raw file: {error}") from None
+    if len(words) != points * (count + 1):
+        raise SpiceError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
+    try:
+        values = np.array([number(word) for word in words]).reshape(points, count + 1)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    if not np.array_equal(values[:, 0], np.arange(points)):
+        raise SpiceError(f"{path} has its points out of order")
+    return {name: values[:, 1 + index] for index, name in enumerate(names)}

@@ -315,35 +315,10 @@ def numbers(words, where):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file of one real plot, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no noise raw file at {path}")
-    lines = path.read_text().splitlines()
     try:
-        header = {}
-        index = 0
-        while not lines[index].startswith("Variables:"):
-            key, _, value = lines[index].partition(":")
-            header[key.strip()] = value.strip()
-            index += 1
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        if header.get("Flags") != "real":
-            raise StudyError(f"{path} is not a real plot")
-        names = [lines[index + 1 + number].split()[1] for number in range(count)]
-        index += 1 + count
-        if not lines[index].startswith("Values:"):
-            raise ValueError("no Values line")
-        words = " ".join(lines[index + 1:]).split()
-    except (IndexError, KeyError, ValueError) as error:
-        raise StudyError(f"{path} is not an ASCII raw file: {error}") from None
-    if len(words) != points * (count + 1):
-        raise StudyError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
-    values = np.array(numbers(words, str(path))).reshape(points, count + 1)
-    if not np.array_equal(values[:, 0], np.arange(points)):
-        raise StudyError(f"{path} has its points out of order")
-    return {name: values[:, 1 + number] for number, name in enumerate(names)}
+        return spice.read_raw(path, "noise raw file")
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def parse(log, count, noise=None):
