@@ -2,9 +2,9 @@ import functools
 import math
 from dataclasses import dataclass
 
-import numpy as np
 from scipy import optimize
 
+from kisa_gmid.sizing import equations
 from kisa_gmid.tables import table as tables
 
 # The tables hold one finger of this width at each length.
@@ -136,10 +136,4 @@ def solve(function, low, high, what):
 
 def flicker_band(point_, low, high):
     """Power of the device's drain-current noise over low to high, A^2."""
-    from kisa_gmid.sizing.equations import band_power
-    return band_power(point_.thermal, point_.flicker_20hz, 20.0, point_.flicker_exponent, low, high)
-
-
-def spectrum(point_, frequencies):
-    f = np.asarray(frequencies, dtype=float)
-    return point_.thermal + point_.flicker_20hz * (20.0 / f) ** point_.flicker_exponent
+    return equations.band_power(point_.thermal, point_.flicker_20hz, 20.0, point_.flicker_exponent, low, high)

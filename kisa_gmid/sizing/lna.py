@@ -3,11 +3,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from scipy.constants import Boltzmann, zero_Celsius
-
 from kisa_gmid import corners as corner_list
 from kisa_gmid.bridge import Bridge, source_capacitance
-from kisa_gmid.layout.mim_array import unit_side
 from kisa_gmid.layout.tech import DEVICES
 from kisa_gmid.sizing import devices, equations
 from kisa_gmid.tables import table as tables
@@ -99,10 +96,6 @@ def read_limits(path):
         if corner.get("process") not in ("tt", "ss", "ff"):
             raise SizingError(f"corner {corner['name']} has process {corner.get('process')!r}")
     return {"iq": limits["iq"]["max"] * 1e-9, "noise": limits["noise"]["max"] * 1e-6, "corners": corners}
-
-
-def thermal_voltage(temp):
-    return Boltzmann * (temp + zero_Celsius) / 1.602176634e-19
 
 
 class Design:
@@ -356,7 +349,7 @@ def pair_noise(design, corner, pair, fold):
         return count * devices.flicker_band(point_, LOW, HIGH)
 
     def refer(power):
-        return 2 * power / p.gm ** 2 * ng ** 2
+        return equations.vin_noise_density(power, 0.0, 0.0, p.gm, design.cs, design.cin, design.cf, p.cgg)
 
     parts = {
         "input pair, thermal": refer(p.thermal * (HIGH - LOW)),
@@ -493,16 +486,6 @@ def evaluate(design, corner):
             "currents": currents, "iq": sum(currents.values()), "poles": poles, "rows": rows}
 
 
-def write_sizes(design, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(sizes(design), indent=2) + "\n"
-    temporary = path.with_suffix(".partial")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
-
-
 def load_pseudores(path):
     path = Path(path)
     if not path.is_file():
@@ -517,13 +500,5 @@ def load_pseudores(path):
     return table
 
 
-def unit_capacitor_side():
-    return unit_side(MIM_UNIT_FF)
-
-
 def default_bridge():
     return Bridge()
-
-
-def thermal_of(temp, conductance):
-    return 4 * Boltzmann * (temp + zero_Celsius) * conductance
