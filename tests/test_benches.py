@@ -395,16 +395,26 @@ def test_the_injectors_hold_the_conductances_of_the_amplifier_devices(noise_run)
         assert held[name] == pytest.approx(own, rel=1e-3), name
 
 
+FLOOR_NODES = (("x_source_fb_p1", "feedback"), ("x_source_fb_n1", "feedback"),
+               ("x_source_in_p1", "input"), ("x_source_in_n1", "input"))
+
+
+def junction_powers(folder):
+    """Power of each floor node's junction injector over the band, referred to VIN."""
+    vectors = post.read_raw(folder / post.BAND)
+    frequency = vectors["frequency"]
+    gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
+    return {name: post.integrate(frequency, vectors[f"onoise_r.{name}.r_noise"] ** 2 / gain)
+            for name, _ in FLOOR_NODES}
+
+
 def test_the_junction_of_each_high_impedance_node_reaches_vin_as_the_hand_referral_gives(noise_run):
     """OTA inputs through Cseries, proof masses through Cs, as the DR-17 floor takes them."""
     log, folder = noise_run
     held = held_conductances(log)
-    vectors = post.read_raw(folder / post.BAND)
-    frequency = vectors["frequency"]
-    gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
-    for name, kind in (("x_source_fb_p1", "feedback"), ("x_source_fb_n1", "feedback"),
-                       ("x_source_in_p1", "input"), ("x_source_in_n1", "input")):
-        bench = math.sqrt(post.integrate(frequency, vectors[f"onoise_r.{name}.r_noise"] ** 2 / gain))
+    powers = junction_powers(folder)
+    for name, kind in FLOOR_NODES:
+        bench = math.sqrt(powers[name])
         assert bench == pytest.approx(referral.thermal_vin(held[name], TT["temp"], kind), rel=0.02), name
 
 
@@ -567,8 +577,6 @@ def test_power_law_integration_is_exact_for_one_over_f():
 # noise bench at 100 C against the junction floor by hand (DR-17)
 
 HOT = corners.find("ff_hot", corners.locked())
-FLOOR_NODES = (("x_source_fb_p1", "feedback"), ("x_source_fb_n1", "feedback"),
-               ("x_source_in_p1", "input"), ("x_source_in_n1", "input"))
 
 
 @pytest.fixture(scope="module")
@@ -585,11 +593,7 @@ def hand_floor(held, temp):
 def test_the_junction_injectors_at_100_c_give_the_floor_by_hand(hot_noise_run):
     log, folder = hot_noise_run
     held = held_conductances(log)
-    vectors = post.read_raw(folder / post.BAND)
-    frequency = vectors["frequency"]
-    gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
-    bench = math.sqrt(sum(post.integrate(frequency, vectors[f"onoise_r.{name}.r_noise"] ** 2 / gain)
-                          for name, _ in FLOOR_NODES))
+    bench = math.sqrt(sum(junction_powers(folder).values()))
     assert bench == pytest.approx(hand_floor(held, HOT["temp"]), rel=0.20)
 
 
