@@ -26,11 +26,11 @@ Current sources and sinks are built from two kinds of unit, each a series stack 
    * - Input pair
      - pfet_01v8 fingers of 4.5 µm in one n-well on the common source, a tail of source units.
    * - Folding sinks
-     - Per side, sink units on the IREF gate voltage and two steered units on the CMFB output.
+     - Per side, sink units on the IREF gate voltage and one steered unit on the CMFB output.
    * - Cascodes
      - One nfet_01v8 and one pfet_01v8 per side at 2 nA.
    * - CMFB
-     - MIM sense capacitors and a pseudo-resistor pair onto a sense node, a PMOS error pair against VCM on two source units, and a sink-unit diode that drives the steered sinks.
+     - MIM sense capacitors and a pseudo-resistor pair onto a sense node CMS, a PMOS error pair against VCM on two source units, and a sink-unit diode that drives the steered sinks.
    * - Bias cell
      - IREF of 1 nA into two sink units in series, a source-unit diode for VBP, a cascode replica on triode sink units for VBNC, a source-unit diode chain for VBPC, and the VPR generator.
    * - VPR generator
@@ -55,6 +55,7 @@ The sizing runs in this order.
 6. The VBPC chain has the fewest source units that leave the output sources and the PMOS cascodes the same margin, with the outputs at VCM plus 0.2 V.
 7. The input pair is the width and length, from 8 to 96 fingers in steps of 8 for the common-centroid layout and 0.35 µm to 1.4 µm, that gives the least total noise at the worst of tt and the cold corners.
    The hot corners do not steer the choice, because their junction floor alone is over the noise row.
+8. The CMFB steers the most sink units of each side, of three, two and one, that leave the common-mode loop a phase margin of 60° by hand at every corner.
 
 The equations are sympy expressions in kisa_gmid/sizing/equations.py, turned into functions and evaluated against the table lookups.
 
@@ -79,10 +80,31 @@ The junction floor takes the study's smallest p+ diffusion on each OTA input, re
 The feedback channels are the study's gate-biased two-element path at the bias where its DC transfer is 0.25, which is where the VPR generator holds it.
 That figure includes the path's own junction, which the floor already counts, so the channel line is the difference.
 
+Common-mode loop
+----------------
+
+The common-mode loop runs from the outputs through the sense capacitors to CMS, through the error pair into the CMC diode, and back through the steered sinks to both outputs.
+The sense capacitors share the output's common-mode swing with the gate of the error device, so CMS moves by 2 Csense / (2 Csense + Cgg) of it.
+Half of the error pair's gm turns that into current in the CMC diode, and each steered sink copies it in proportion to its gm against the diode's.
+The loop has its pole at the origin on the output capacitance, which is the load, Cf and the part of the sense capacitor that CMS does not follow.
+The CMC node is its second pole, the diode's gm over the gate capacitance of the diode and both steered sinks, and the folding node is its third.
+The margin by hand is 90° less the phase of those two poles at the crossing.
+More steered units give the CMFB more range and DC gain, and they raise the crossing and lower the CMC pole together.
+
+The first schematic steered two units per side, and the cmloop bench measured 33.8° to 37.5° there, because the CMC pole near 3.5 kHz lay below the crossing near 4 kHz.
+The hand model gives 28.4° at tt for that circuit, and 62.6° at tt for one steered unit, where the bench measures 60.2°.
+The sizing asks 60° of its estimate, 5° over the row.
+
+A capacitor from CMS to VSS would have bought more margin, and runs of benches/cmloop.sp gave 67.2° to 72.8° at the five corners with one unit of 50 fF.
+It fails benches/powerup.sp at ss_cold and ff_cold, because the sense capacitors and that capacitor start empty, so the CMFB first brings CMS rather than the outputs to VCM.
+The outputs then sit 0.36 V too high and run to VDD, and only the sense stacks can move the charge back, which takes an hour at 0 °C.
+The same capacitor to VCM has no such charge to move, but its coupling into the error pair's VCM input took the margin down to 54.6° at ss_hot.
+CMS therefore carries the sense capacitors and the error device's gate only.
+
 Report
 ------
 
-build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a tail unit, a sink unit, both cascodes, an output source unit, a CMFB pair device and the VBNC replica, the loop crossover, the folding-node pole and the high-pass corner, and the noise budget line by line.
+build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a tail unit, a sink unit, both cascodes, an output source unit, a CMFB pair device and the VBNC replica, the loop crossover, the folding-node pole, the high-pass corner, the common-mode crossover, the CMC node's pole and the common-mode margin by hand, and the noise budget line by line.
 Its last section lists every row that a corner cannot meet, with the figure and the cause.
 
 Limits of the prediction

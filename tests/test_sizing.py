@@ -175,7 +175,7 @@ def test_current_limit_just_past_the_least_that_sizes():
     least = lna.budget(current_limit(22.37))
     assert least["tail_units"] == 4
     assert least["tail"] == pytest.approx(8e-9)
-    assert (least["sink_units"], least["fixed_units"]) == (3, 1)
+    assert least["sink_units"] == 3
 
 
 def test_tail_takes_an_even_count_of_units():
@@ -466,6 +466,39 @@ def test_poles():
     assert equations.loop_crossover(300e-9, 0.5e-12, 2e-12, 50e-15, 180e-15, 1e-12) == pytest.approx(3622.65, rel=1e-5)
     assert equations.fold_pole(50e-9, 150e-15) == pytest.approx(53051.6, rel=1e-5)
     assert equations.feedback_high_pass(1 / 175e9, 50e-15) == pytest.approx(18.189, rel=1e-4)
+
+
+def test_cm_loop_by_hand():
+    # sense share 2 x 50 / (2 x 50 + 5) = 0.9524, crossing 0.9524 x 50 nS / 2 / (2 pi 1.05 pF)
+    crossing = equations.cm_crossover(50e-15, 5e-15, 50e-9, 1, 40e-9, 40e-9, 1.05e-12)
+    assert crossing == pytest.approx(3609.1, rel=1e-4)
+    assert equations.cm_crossover(50e-15, 5e-15, 50e-9, 2, 40e-9, 40e-9, 1.05e-12) == pytest.approx(2 * crossing)
+    assert equations.cmc_pole(40e-9, 0.8e-12) == pytest.approx(7957.7, rel=1e-4)
+    assert equations.phase_margin(1000.0) == pytest.approx(90.0)
+    assert equations.phase_margin(1000.0, 1000.0) == pytest.approx(45.0)
+    assert equations.phase_margin(1000.0, 1000.0, 1e9) == pytest.approx(45.0, abs=1e-4)
+
+
+class SteeredDesign:
+    currents = {"sink_units": 7}
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({2: (59.99, 70.0), 1: (60.0, 70.0)}, 1),
+    ({2: (70.0, 59.99), 1: (70.0, 60.0)}, 1),
+    ({2: (60.0, 60.01), 1: (80.0, 80.0)}, 2),
+])
+def test_steered_share_is_the_most_with_the_margin(monkeypatch, margins, expected):
+    monkeypatch.setattr(lna, "STEERED_CHOICES", (2, 1))
+    monkeypatch.setattr(lna, "cm_loop",
+                        lambda design, corner, steered: {"margin": margins[steered]["ab".index(corner)]})
+    assert lna.choose_steered(SteeredDesign(), CORNERS) == expected
+
+
+def test_steered_share_without_the_margin_is_refused(monkeypatch):
+    monkeypatch.setattr(lna, "cm_loop", lambda design, corner, steered: {"margin": 59.9})
+    with pytest.raises(lna.SizingError, match="common-mode loop 60 degrees at every corner"):
+        lna.choose_steered(SteeredDesign(), CORNERS)
 
 
 def test_currents():

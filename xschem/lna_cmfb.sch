@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Top plates (first terminal) on the outputs, bottom plates on CMS.
+T {Top plates (first terminal) on CMS, bottom plates on the outputs.
 Pair n-wells on the common source T.} -760 140 0 0 0.3 0.3 {}
 N -480 -290 -480 -320 {lab=CMS}
 N -240 -290 -240 -320 {lab=CMS}

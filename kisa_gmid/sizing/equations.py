@@ -34,6 +34,15 @@ effective_load = Cload + Cf * (1 - feedback_factor)
 crossover = feedback_factor * gm_pair / (2 * sympy.pi * effective_load)
 high_pass_corner = sympy.Symbol("G_fb", positive=True) / (2 * sympy.pi * Cf)
 
+# common-mode loop: the sense capacitors share the output swing with the
+# error device's gate on CMS, the error pair turns it into current in the
+# CMC diode, and the steered sinks mirror it onto both outputs
+gm_error, gm_unit, gm_diode, N_steered = sympy.symbols("g_me g_mu g_md N_st", positive=True)
+C_sense, C_error, C_cmc = sympy.symbols("C_sense C_err C_cmc", positive=True)
+sense_share = 2 * C_sense / (2 * C_sense + C_error)
+cm_crossing = sense_share * gm_error / 2 * N_steered * gm_unit / gm_diode / (2 * sympy.pi * C_out)
+cmc_node_pole = gm_diode / (2 * sympy.pi * C_cmc)
+
 
 def numeric(expression, *symbols):
     return sympy.lambdify(symbols, expression, "math")
@@ -51,6 +60,13 @@ node_noise_density = numeric(node_density, S_node, C_node, f)
 fold_pole = numeric(folding_pole, gm_cascode, C_fold)
 loop_crossover = numeric(crossover, gm_pair, Cs, Cin, Cf, Cgs, Cload)
 feedback_high_pass = numeric(high_pass_corner, sympy.Symbol("G_fb", positive=True), Cf)
+cm_crossover = numeric(cm_crossing, C_sense, C_error, gm_error, N_steered, gm_unit, gm_diode, C_out)
+cmc_pole = numeric(cmc_node_pole, gm_diode, C_cmc)
+
+
+def phase_margin(crossing, *poles):
+    """Degrees left at the crossing of a loop with one pole at the origin and these poles above."""
+    return 90.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles)
 
 
 def band_power(white, flicker_at, reference, exponent, low, high):

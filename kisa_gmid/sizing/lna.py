@@ -25,8 +25,13 @@ PUNIT_SERIES = 4
 MIM_UNIT_FF = 50.0
 CF_UNITS = 1
 SENSE_UNITS = 1
-STEERED_UNITS = 2
+# The sizing's estimate of the CM loop margin must clear the row's 55 degrees
+# by 5 degrees; the estimate read 2 to 3 degrees over the cmloop bench.
+CM_MARGIN = 60.0
+# Most first: a larger steered share gives the CMFB more range and DC gain.
+STEERED_CHOICES = (3, 2, 1)
 CMFB_TAIL_UNITS = 2
+LEAST_TAIL_UNITS = 4
 SOURCE_UNITS = 1
 # IREF, the VBP branch, and one half-unit branch each for VBNC and VBPC
 BIAS_CURRENT = IREF + UNIT_CURRENT + UNIT_CURRENT / 2 + UNIT_CURRENT / 2
@@ -131,15 +136,14 @@ def budget(limits):
     tail_units = math.floor(spend / UNIT_CURRENT + 1e-9)
     if tail_units % 2:
         tail_units -= 1
-    if tail_units < 2 * STEERED_UNITS:
+    if tail_units < LEAST_TAIL_UNITS:
         raise SizingError(f"the current limit of {limits['iq'] * 1e9:g} nA leaves "
                           f"{max(spend, 0) * 1e9:.2f} nA for the input pair after the fixed "
                           f"{fixed * 1e9:.2f} nA of output branches, CMFB, bias cell and divider; "
-                          f"the LNA needs at least {2 * STEERED_UNITS * UNIT_CURRENT * 1e9:g} nA there")
+                          f"the LNA needs at least {LEAST_TAIL_UNITS * UNIT_CURRENT * 1e9:g} nA there")
     tail = tail_units * UNIT_CURRENT
     sink_units = round(equations.sink(tail, SOURCE_UNITS * UNIT_CURRENT) / UNIT_CURRENT)
-    return {"tail_units": tail_units, "tail": tail, "sink_units": sink_units,
-            "fixed_units": sink_units - STEERED_UNITS}
+    return {"tail_units": tail_units, "tail": tail, "sink_units": sink_units}
 
 
 def junction_paths(pseudores):
@@ -221,6 +225,7 @@ def size(limits, bridge, folder, pseudores):
     design.pcascode_units = choose_pcascode(design, corners)
     design.pair = choose_pair(design, corners)
     design.entries["pair"] = design.pair
+    design.steered_units = choose_steered(design, corners)
     return design
 
 
@@ -398,6 +403,59 @@ def choose_pair(design, corners):
     return best[1]
 
 
+def cmfb_pair_point(design, corner):
+    """One device of the CMFB error pair at its unit current, with its common source and drain."""
+    entry = design.entries["cmfb_pair"]
+    source = design.vcm + devices.density_bias("pfet_01v8", corner, entry["l"],
+                                               UNIT_CURRENT / (entry["w"] * entry["m"]),
+                                               vds=0.5, vsb=0.0, folder=design.folder)
+    # the error pair's drains sit on sink-unit diodes
+    drain = design.point("nunit", corner, UNIT_CURRENT, vds=0.6).vgs
+    device = devices.point("pfet_01v8", corner, width=entry["w"] * entry["m"], length=entry["l"],
+                           current=UNIT_CURRENT, vds=source - drain, folder=design.folder)
+    return {"source": source, "drain": drain, "device": device}
+
+
+def fold_pole(design, corner, pair, unit, fold):
+    cascode = design.point("ncascode", corner, UNIT_CURRENT, vds=design.vcm - OUTPUT_PEAK - fold, vsb=fold)
+    capacitance = pair.cdd + design.currents["sink_units"] * unit.cdd + cascode.cgs
+    return {"cascode": cascode, "pole": equations.fold_pole(cascode.gm, capacitance)}
+
+
+def cm_loop(design, corner, steered):
+    """Crossing, poles and margin of the common-mode loop by hand, with this many steered units a side."""
+    fold = fold_voltage(design, corner, design.sink_replica_units)["fold"]
+    ota = pair_noise(design, corner, design.pair, fold)
+    unit = ota["unit"]
+    error = cmfb_pair_point(design, corner)
+    diode = design.point("nunit", corner, UNIT_CURRENT, vds=error["drain"])
+    sense = SENSE_UNITS * MIM_UNIT_FF * 1e-15
+    share = 2 * sense / (2 * sense + error["device"].cgg)
+    output = LOAD + design.cf + sense * (1 - share)
+    crossing = equations.cm_crossover(sense, error["device"].cgg, error["device"].gm, steered, unit.gm, diode.gm,
+                                      output)
+    cmc = equations.cmc_pole(diode.gm, (1 + 2 * steered) * diode.cgg + error["device"].cdd)
+    folding = fold_pole(design, corner, ota["pair"], unit, fold)["pole"]
+    return {"crossing": crossing, "cmc": cmc, "fold": folding,
+            "margin": equations.phase_margin(crossing, cmc, folding)}
+
+
+def choose_steered(design, corners):
+    """The most steered sink units a side that leave the CM loop CM_MARGIN at every corner by hand.
+
+    CMS carries no capacitor but the sense capacitors. Any other capacitance
+    there takes charge from the sense capacitors at power-up, which leaves
+    the outputs off VCM until the sense stacks restore it, an hour at 0 C.
+    """
+    for steered in STEERED_CHOICES:
+        if steered >= design.currents["sink_units"]:
+            continue
+        if all(cm_loop(design, c["name"], steered)["margin"] >= CM_MARGIN for c in corners):
+            return steered
+    raise SizingError(f"no steered share of {STEERED_CHOICES} sink units gives the common-mode loop "
+                      f"{CM_MARGIN:g} degrees at every corner by hand")
+
+
 def sizes(design):
     e = design.entries
     return {
@@ -411,9 +469,11 @@ def sizes(design):
         "nunit": dict(e["nunit"]),
         "punit": dict(e["punit"]),
         "ota": {"tail_units": design.currents["tail_units"], "source_units": SOURCE_UNITS,
-                "fixed_units": design.currents["fixed_units"], "steered_units": STEERED_UNITS,
+                "fixed_units": design.currents["sink_units"] - design.steered_units,
+                "steered_units": design.steered_units,
                 "ncascode": dict(e["ncascode"]), "pcascode": dict(e["pcascode"])},
-        "cmfb": {"tail_units": CMFB_TAIL_UNITS, "sense_units": SENSE_UNITS, "pair": dict(e["cmfb_pair"])},
+        "cmfb": {"tail_units": CMFB_TAIL_UNITS, "sense_units": SENSE_UNITS,
+                 "pair": dict(e["cmfb_pair"])},
         "bias": {"iref_na": IREF * 1e9, "ncascode_replica": dict(e["ncascode_replica"]),
                  "sink_replica_units": design.sink_replica_units, "pcascode_units": design.pcascode_units},
         "vcm": {"device": "pfet_01v8", "w": design.divider["w"], "l": design.divider["l"]},
@@ -432,10 +492,7 @@ def evaluate(design, corner):
     pair = ota["pair"]
     low_output, high_output = design.vcm - OUTPUT_PEAK, design.vcm + OUTPUT_PEAK
     tail_vsd = VDD - ota["vs"]
-    cmfb_pair = design.entries["cmfb_pair"]
-    cmfb_source = design.vcm + devices.density_bias("pfet_01v8", name, cmfb_pair["l"],
-                                                    UNIT_CURRENT / (cmfb_pair["w"] * cmfb_pair["m"]),
-                                                    vds=0.5, vsb=0.0, folder=design.folder)
+    error = cmfb_pair_point(design, name)
     headroom = [
         ("tail", tail_vsd, design.saturation("punit", name, UNIT_CURRENT)),
         ("folding sink", fold["fold"], design.saturation("nunit", name, UNIT_CURRENT)),
@@ -444,11 +501,12 @@ def evaluate(design, corner):
         ("PMOS cascode at the high peak", top["source_drain"] - high_output,
          design.saturation("pcascode", name, UNIT_CURRENT, vsb=VDD - top["source_drain"])),
         ("output source", VDD - top["source_drain"], design.saturation("punit", name, UNIT_CURRENT)),
-        ("CMFB tail", VDD - cmfb_source, design.saturation("punit", name, UNIT_CURRENT)),
+        ("CMFB tail", VDD - error["source"], design.saturation("punit", name, UNIT_CURRENT)),
     ]
-    cascode = design.point("ncascode", name, UNIT_CURRENT, vds=low_output - fold["fold"], vsb=fold["fold"])
     unit = ota["unit"]
-    fold_capacitance = pair.cdd + design.currents["sink_units"] * unit.cdd + cascode.cgs
+    folding = fold_pole(design, name, pair, unit, fold["fold"])
+    cascode = folding["cascode"]
+    cm = cm_loop(design, name, design.steered_units)
     currents = {
         "input pair tail": design.currents["tail"],
         "output branches": 2 * SOURCE_UNITS * UNIT_CURRENT,
@@ -459,17 +517,15 @@ def evaluate(design, corner):
     }
     poles = {
         "loop crossover": equations.loop_crossover(pair.gm, design.cs, design.cin, design.cf, pair.cgg, LOAD),
-        "folding node": equations.fold_pole(cascode.gm, fold_capacitance),
+        "folding node": folding["pole"],
         "high-pass corner": equations.feedback_high_pass(
             noise["feedback"]["resistance"] ** -1 * FEEDBACK_TRANSFER, design.cf),
+        "CM loop crossover": cm["crossing"],
+        "CMC node": cm["cmc"],
     }
     pcascode = design.point("pcascode", name, UNIT_CURRENT, vds=top["source_drain"] - design.vcm,
                             vsb=VDD - top["source_drain"])
     tail_unit = design.point("punit", name, UNIT_CURRENT, vds=tail_vsd)
-    # the error pair's drains sit on sink-unit diodes
-    cmc = design.point("nunit", name, UNIT_CURRENT, vds=0.6).vgs
-    cmfb_device = devices.point("pfet_01v8", name, width=cmfb_pair["w"] * cmfb_pair["m"], length=cmfb_pair["l"],
-                                current=UNIT_CURRENT, vds=cmfb_source - cmc, folder=design.folder)
     replica = design.point("ncascode_replica", name, UNIT_CURRENT / 2, vds=fold["vbnc"] - fold["fold"],
                            vsb=fold["fold"])
     rows = [
@@ -479,11 +535,12 @@ def evaluate(design, corner):
         ("NMOS cascode", cascode, low_output - fold["fold"]),
         ("PMOS cascode", pcascode, top["source_drain"] - design.vcm),
         ("output source unit", ota["source"], VDD - top["source_drain"]),
-        ("CMFB pair, each", cmfb_device, cmfb_source - cmc),
+        ("CMFB pair, each", error["device"], error["source"] - error["drain"]),
         ("VBNC replica", replica, fold["vbnc"] - fold["fold"]),
     ]
     return {"corner": corner, "fold": fold, "top": top, "noise": noise, "headroom": headroom,
-            "currents": currents, "iq": sum(currents.values()), "poles": poles, "rows": rows}
+            "currents": currents, "iq": sum(currents.values()), "poles": poles, "cm_margin": cm["margin"],
+            "rows": rows}
 
 
 def load_pseudores(path):

@@ -81,6 +81,12 @@ def markdown(design, results, command):
               "|---|" + "---|" * len(results)]
     for name in results[0]["poles"]:
         lines.append(f"| {name} | " + " | ".join(f"{r['poles'][name]:.3g}" for r in results) + " |")
+    lines.append("| CM loop margin by hand (deg) | " + " | ".join(f"{r['cm_margin']:.1f}" for r in results) + " |")
+    lines.append("")
+    lines.append(f"The CMFB steers {ota['steered_units']} of the {ota['steered_units'] + ota['fixed_units']} "
+                 "sink units of each side, the most that leave the "
+                 f"common-mode loop {lna.CM_MARGIN:g} degrees by hand at every corner, with the CMC node and the "
+                 "folding node as its poles above the crossover.")
     lines.append("")
 
     lines += ["## Noise", "",
