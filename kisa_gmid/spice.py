@@ -73,8 +73,12 @@ def number(text):
     return value
 
 
-def read_raw(path, what="raw file"):
-    """Vectors of an ASCII raw file of one real plot, by name."""
+def read_raw(path, what="raw file", flags="real"):
+    """Vectors of an ASCII raw file of one plot, by name.
+
+    flags names the plot that the caller expects: "real", or "complex" for
+    an AC plot, whose vectors come back complex, frequency included.
+    """
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no {what} at {path}")
@@ -88,8 +92,8 @@ def read_raw(path, what="raw file"):
             index += 1
         count = int(header["No. Variables"])
         points = int(header["No. Points"])
-        if header.get("Flags") != "real":
-            raise SpiceError(f"{path} is not a real plot")
+        if header.get("Flags") != flags:
+            raise SpiceError(f"{path} is not a {flags} plot")
         names = [lines[index + 1 + number].split()[1] for number in range(count)]
         index += 1 + count
         if not lines[index].startswith("Values:"):
@@ -99,10 +103,20 @@ def read_raw(path, what="raw file"):
         raise SpiceError(f"{path} is not an ASCII raw file: {error}") from None
     if len(words) != points * (count + 1):
         raise SpiceError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
+    # each point starts with its index, a plain number also in a complex plot
+    parse = complex_number if flags == "complex" else number
     try:
-        values = np.array([number(word) for word in words]).reshape(points, count + 1)
+        values = np.array([number(word) if position % (count + 1) == 0 else parse(word)
+                           for position, word in enumerate(words)]).reshape(points, count + 1)
     except SpiceError as error:
         raise SpiceError(f"{path}: {error}") from None
     if not np.array_equal(values[:, 0], np.arange(points)):
         raise SpiceError(f"{path} has its points out of order")
     return {name: values[:, 1 + index] for index, name in enumerate(names)}
+
+
+def complex_number(text):
+    parts = text.split(",")
+    if len(parts) != 2:
+        raise SpiceError(f"{text!r} is not a complex number")
+    return complex(number(parts[0]), number(parts[1]))
