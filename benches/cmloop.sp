@@ -10,20 +10,11 @@ common-mode loop bench of the LNA: CMFB loop gain through a probe between the CM
 v_supply vdd 0 dc {supply}
 i_reference vdd iref dc 1n
 
-* CMC is an inner net of the cell lna, so the bench builds the amplifier
-* from its cells: the instances of lna as netlisted, with the OTA's CMC pin
-* on a net of its own. tests/test_loop.py holds the two equal.
-.subckt lna_probed vdd vss inp inn outp outn iref ota_cmc
-xin inp vss inn vss vss lna_input_res
-xcap inp inn gp gn outp outn vss lna_cap_array
-xota vdd vss gp gn outp outn vbp vbpc iref vbnc ota_cmc lna_ota
-xfb gp outn gn outp vpr vcm vss lna_pseudores
-xcmfb vdd vss outp outn vcm cmc vbp vpr lna_cmfb
-xvcm vdd vss vcm lna_vcm
-xbias vdd vss iref vcm vbp vbpc vbnc vpr lna_bias
-.ends lna_probed
+* CMC is an inner net of lna, so the bench drives lna_open, the same
+* amplifier with the OTA's gates and its CMC pin on ports of their own.
+* The OTA's gates are joined here.
 
-xlna vdd 0 inp inn outp outn iref ota_cmc lna_probed
+xlna vdd 0 inp inn outp outn iref gp gn gp gn cmc ota_cmc lna_open
 c_load_p outp 0 1p
 c_load_n outn 0 1p
 
@@ -40,7 +31,7 @@ c_source_n bridge_n inn {source_capacitance}
 * the probe node to the OTA's CMC pin and a current into the probe node; the
 * control section turns on the series source for one run and the current for
 * the other
-v_probe probe xlna.cmc dc 0 ac 1
+v_probe probe cmc dc 0 ac 1
 v_forward probe ota_cmc dc 0
 i_probe 0 probe dc 0 ac 1
 
@@ -64,7 +55,7 @@ x_well_in_n3 0 0 sky130_fd_pr__model__parasitic__diode_pd2nw area=10.9174 perim=
 x_well_in_n4 0 0 sky130_fd_pr__model__parasitic__diode_pd2nw area=10.9174 perim=14.3
 
 .nodeset v(xlna.xvcm.t1)={0.2*supply} v(xlna.vcm)={0.4*supply} v(xlna.xvcm.t3)={0.6*supply} v(xlna.xvcm.t4)={0.8*supply}
-.nodeset v(xlna.gp)={0.4*supply} v(xlna.gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
+.nodeset v(gp)={0.4*supply} v(gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
 
 .control
 set num_threads=1
@@ -75,12 +66,12 @@ set filetype=ascii
 * voltage injection
 alter @i_probe[acmag] = 0
 ac dec 50 1 10meg
-write cmloop_voltage.raw v(xlna.cmc) v(ota_cmc) v(outp) v(outn) i(v_probe) i(v_forward)
+write cmloop_voltage.raw v(cmc) v(ota_cmc) v(outp) v(outn) i(v_probe) i(v_forward)
 
 * current injection
 alter @v_probe[acmag] = 0
 alter @i_probe[acmag] = 1
 ac dec 50 1 10meg
-write cmloop_current.raw v(xlna.cmc) v(ota_cmc) v(outp) v(outn) i(v_probe) i(v_forward)
+write cmloop_current.raw v(cmc) v(ota_cmc) v(outp) v(outn) i(v_probe) i(v_forward)
 .endc
 .end

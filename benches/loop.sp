@@ -10,20 +10,11 @@ loop bench of the LNA: differential loop gain through a probe between the feedba
 v_supply vdd 0 dc {supply}
 i_reference vdd iref dc 1n
 
-* The OTA's gates are inner nets of the cell lna, so the bench builds the
-* amplifier from its cells: the instances of lna as netlisted, with the
-* OTA's gate pins on nets of their own. tests/test_loop.py holds the two equal.
-.subckt lna_probed vdd vss inp inn outp outn iref ota_gp ota_gn
-xin inp vss inn vss vss lna_input_res
-xcap inp inn gp gn outp outn vss lna_cap_array
-xota vdd vss ota_gp ota_gn outp outn vbp vbpc iref vbnc cmc lna_ota
-xfb gp outn gn outp vpr vcm vss lna_pseudores
-xcmfb vdd vss outp outn vcm cmc vbp vpr lna_cmfb
-xvcm vdd vss vcm lna_vcm
-xbias vdd vss iref vcm vbp vbpc vbnc vpr lna_bias
-.ends lna_probed
+* The OTA's gates are inner nets of lna, so the bench drives lna_open, the
+* same amplifier with the OTA's gates and its CMC pin on ports of their own.
+* The CMC pins are joined here.
 
-xlna vdd 0 inp inn outp outn iref ota_gp ota_gn lna_probed
+xlna vdd 0 inp inn outp outn iref gp gn ota_gp ota_gn cmc cmc lna_open
 c_load_p outp 0 1p
 c_load_n outn 0 1p
 
@@ -39,10 +30,10 @@ c_source_n bridge_n inn {source_capacitance}
 * feedback network's side to the probe node, an ammeter from the probe node
 * to the OTA's gate and a current into the probe node. The control section
 * turns on the series sources for one run and the currents for the other.
-v_probe_p probe_p xlna.gp dc 0 ac 0.5
+v_probe_p probe_p gp dc 0 ac 0.5
 v_forward_p probe_p ota_gp dc 0
 i_probe_p 0 probe_p dc 0 ac 0.5
-v_probe_n probe_n xlna.gn dc 0 ac 0.5 180
+v_probe_n probe_n gn dc 0 ac 0.5 180
 v_forward_n probe_n ota_gn dc 0
 i_probe_n 0 probe_n dc 0 ac 0.5 180
 
@@ -66,7 +57,7 @@ x_well_in_n3 0 0 sky130_fd_pr__model__parasitic__diode_pd2nw area=10.9174 perim=
 x_well_in_n4 0 0 sky130_fd_pr__model__parasitic__diode_pd2nw area=10.9174 perim=14.3
 
 .nodeset v(xlna.xvcm.t1)={0.2*supply} v(xlna.vcm)={0.4*supply} v(xlna.xvcm.t3)={0.6*supply} v(xlna.xvcm.t4)={0.8*supply}
-.nodeset v(xlna.gp)={0.4*supply} v(xlna.gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
+.nodeset v(gp)={0.4*supply} v(gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
 
 .control
 set num_threads=1
@@ -78,7 +69,7 @@ set filetype=ascii
 alter @i_probe_p[acmag] = 0
 alter @i_probe_n[acmag] = 0
 ac dec 50 1 10meg
-write loop_voltage.raw v(xlna.gp) v(xlna.gn) v(ota_gp) v(ota_gn) v(outp) v(outn) i(v_probe_p) i(v_probe_n) i(v_forward_p) i(v_forward_n)
+write loop_voltage.raw v(gp) v(gn) v(ota_gp) v(ota_gn) v(outp) v(outn) i(v_probe_p) i(v_probe_n) i(v_forward_p) i(v_forward_n)
 
 * current injection
 alter @v_probe_p[acmag] = 0
@@ -86,6 +77,6 @@ alter @v_probe_n[acmag] = 0
 alter @i_probe_p[acmag] = 0.5
 alter @i_probe_n[acmag] = 0.5
 ac dec 50 1 10meg
-write loop_current.raw v(xlna.gp) v(xlna.gn) v(ota_gp) v(ota_gn) v(outp) v(outn) i(v_probe_p) i(v_probe_n) i(v_forward_p) i(v_forward_n)
+write loop_current.raw v(gp) v(gn) v(ota_gp) v(ota_gn) v(outp) v(outn) i(v_probe_p) i(v_probe_n) i(v_forward_p) i(v_forward_n)
 .endc
 .end

@@ -15,13 +15,13 @@ from kisa_gmid import loopgain, spice  # noqa: E402
 # into the forward side. A pair is the differential quantity, first minus second.
 BREAKS = {
     "loop": {
-        "returned": ("v(xlna.gp)", "v(xlna.gn)"),
+        "returned": ("v(gp)", "v(gn)"),
         "applied": ("v(ota_gp)", "v(ota_gn)"),
         "return_current": ("i(v_probe_p)", "i(v_probe_n)"),
         "forward_current": ("i(v_forward_p)", "i(v_forward_n)"),
     },
     "cmloop": {
-        "returned": ("v(xlna.cmc)",),
+        "returned": ("v(cmc)",),
         "applied": ("v(ota_cmc)",),
         "return_current": ("i(v_probe)",),
         "forward_current": ("i(v_forward)",),

@@ -17,7 +17,7 @@ RCFILE = SCHEMATICS / "xschemrc"
 
 FIRST_CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores", "lna_input_res")
 AMPLIFIER_CELLS = ("lna_nstack", "lna_pstack", "lna_vcm", "lna_prbias", "lna_bias", "lna_ota",
-                   "lna_cmfb", "lna")
+                   "lna_cmfb", "lna", "lna_open")
 CELLS = FIRST_CELLS + AMPLIFIER_CELLS
 PORTS = {
     "lna_input_pair": ["GP", "GN", "DP", "DN", "S", "VSS"],
@@ -32,6 +32,8 @@ PORTS = {
     "lna_ota": ["VDD", "VSS", "GP", "GN", "OUTP", "OUTN", "VBP", "VBPC", "IREF", "VBNC", "CMC"],
     "lna_cmfb": ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPR"],
     "lna": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF"],
+    "lna_open": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF", "GP", "GN", "OTA_GP", "OTA_GN", "CMC",
+                 "OTA_CMC"],
 }
 
 # W and L are netlisted as plain micrometres with ten digits, so they may
@@ -259,6 +261,10 @@ def expected_devices(sizes):
         "XFB": instance("lna_pseudores", ["GP", "OUTN", "GN", "OUTP", "VPR", "VCM", "VSS"]),
         "XIN": instance("lna_input_res", ["INP", "VSS", "INN", "VSS", "VSS"]),
     }
+    # the loop benches' view: lna with the OTA's gates and its CMC pin on ports of their own
+    cells["lna_open"] = dict(cells["lna"])
+    cells["lna_open"]["XOTA"] = instance("lna_ota", ["VDD", "VSS", "OTA_GP", "OTA_GN", "OUTP", "OUTN", "VBP", "VBPC",
+                                                     "IREF", "VBNC", "OTA_CMC"])
     return cells
 
 

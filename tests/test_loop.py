@@ -20,8 +20,12 @@ LOOP = BENCHES / "loop.sp"
 CMLOOP = BENCHES / "cmloop.sp"
 POST = BENCHES / "loop_post.py"
 CASES = ROOT / "tests" / "cases"
-# the OTA's pins on nets of their own, and the inner nets of lna that they break
-BROKEN = {LOOP: {"ota_gp": "gp", "ota_gn": "gn"}, CMLOOP: {"ota_cmc": "cmc"}}
+OPEN_NETLIST = NETLIST.parent / "lna_open.spice"
+# the ports of lna_open that each bench joins and those that it breaks
+XLNA = {LOOP: "xlna vdd 0 inp inn outp outn iref gp gn ota_gp ota_gn cmc cmc lna_open",
+        CMLOOP: "xlna vdd 0 inp inn outp outn iref gp gn gp gn cmc ota_cmc lna_open"}
+# the OTA's pins on ports of their own, and the nets of lna that they break
+BROKEN = {"ota_gp": "gp", "ota_gn": "gn", "ota_cmc": "cmc"}
 PROBE_LINES = ("xlna ", "v_probe", "v_forward", "i_probe")
 
 
@@ -52,14 +56,17 @@ def test_a_loop_bench_keeps_the_conventions_of_the_op_and_noise_benches(deck):
                  ".param supply={vdd}", "v_supply vdd 0 dc {supply}", "c_load_p outp 0 1p", "c_load_n outn 0 1p",
                  "v_in vin 0 dc 0"):
         assert line in lines, line
-    for start in ("i_reference ", ".nodeset ", "x_well_"):
+    for start in ("i_reference ", "x_well_"):
         assert lines_starting(text, start) == lines_starting(op, start), start
+    # the OTA's gates are ports of lna_open, so their nodesets name the bench's nets
+    nodesets = [line.replace("xlna.gp", "gp").replace("xlna.gn", "gn") for line in lines_starting(op, ".nodeset ")]
+    assert lines_starting(text, ".nodeset ") == nodesets
     assert len(lines_starting(text, "x_well_")) == 16
     bridge = [line for line in NOISE.read_text().splitlines()
               if line.startswith((".param source_capacitance=", "e_bridge_", "c_source_"))]
     assert len(bridge) == 5 and all(line in lines for line in bridge)
     assert f".param source_capacitance={source_capacitance(Bridge()) * 1e12:g}p" in lines
-    assert lines_starting(text, "xlna ") == [f"xlna vdd 0 inp inn outp outn iref {' '.join(BROKEN[deck])} lna_probed"]
+    assert lines_starting(text, "xlna ") == [XLNA[deck]]
 
 
 @pytest.mark.parametrize("deck", [LOOP, CMLOOP])
@@ -100,47 +107,51 @@ def subcircuit(text, name):
     return lowered[starts[0]][2:], instances
 
 
-def differences(netlist_text, deck_text, broken):
-    """How the deck's lna_probed differs from the netlist's lna once the broken nets are joined again."""
+def differences(netlist_text, open_text, broken=BROKEN):
+    """How the netlist of lna_open differs from that of lna once the broken nets are joined again."""
     ports, instances = subcircuit(netlist_text, "lna")
-    probed_ports, probed = subcircuit(deck_text, "lna_probed")
+    open_ports, opened = subcircuit(open_text, "lna_open")
     found = []
-    if probed_ports != ports + list(broken):
-        found.append(f"ports {' '.join(probed_ports)} are not those of lna followed by {' '.join(broken)}")
-    if sorted(probed) != sorted(instances):
-        found.append(f"instances {' '.join(sorted(probed))} are not {' '.join(sorted(instances))}")
-    for name in sorted(set(probed) & set(instances)):
-        joined = [broken.get(word, word) for word in probed[name]]
+    if open_ports != ports + ["gp", "gn", "ota_gp", "ota_gn", "cmc", "ota_cmc"]:
+        found.append(f"ports {' '.join(open_ports)} are not those of lna followed by the broken nets")
+    if sorted(opened) != sorted(instances):
+        found.append(f"instances {' '.join(sorted(opened))} are not {' '.join(sorted(instances))}")
+    for name in sorted(set(opened) & set(instances)):
+        joined = [broken.get(word, word) for word in opened[name]]
         if joined != instances[name]:
-            found.append(f"{name} {' '.join(probed[name])} is not {name} {' '.join(instances[name])}")
-    users = sorted(name for name, words in probed.items() if set(words) & set(broken))
+            found.append(f"{name} {' '.join(opened[name])} is not {name} {' '.join(instances[name])}")
+    users = sorted(name for name, words in opened.items() if set(words) & set(broken))
     if users != ["xota"]:
         found.append(f"the broken nets reach {users}, not the OTA alone")
     return found
 
 
-@pytest.mark.parametrize("deck", [LOOP, CMLOOP])
-def test_the_probed_amplifier_is_the_lna_of_the_netlist_apart_from_the_broken_nets(deck):
-    if not NETLIST.is_file():
-        raise spice.SpiceError(f"no LNA netlist at {NETLIST}")
-    assert differences(NETLIST.read_text(), deck.read_text(), BROKEN[deck]) == []
+def test_the_open_amplifier_is_the_lna_of_the_netlist_apart_from_the_broken_nets():
+    for path in (NETLIST, OPEN_NETLIST):
+        if not path.is_file():
+            raise spice.SpiceError(f"no netlist at {path}")
+    assert differences(NETLIST.read_text(), OPEN_NETLIST.read_text()) == []
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XFB GP OUTN GN OUTP VPR VCM VSS lna_pseudores", "XFB GP OUTP GN OUTN VPR VCM VSS lna_pseudores", "xfb"),
-    ("XVCM VDD VSS VCM lna_vcm", "XVCM VDD VSS VCM lna_vcm\nXEXTRA VDD VSS VCM lna_vcm", "instances"),
-    (".subckt lna VDD VSS INP INN OUTP OUTN IREF", ".subckt lna VDD VSS INP INN OUTP OUTN IREF VCM", "ports"),
+    ("XFB GP OUTN GN OUTP VPR VCM VSS lna_pseudores\nXCMFB", "XFB GP OUTP GN OUTN VPR VCM VSS lna_pseudores\nXCMFB", "xfb"),
+    ("XVCM VDD VSS VCM lna_vcm\nXBIAS", "XVCM VDD VSS VCM lna_vcm\nXEXTRA VDD VSS VCM lna_vcm\nXBIAS", "instances"),
+    (".subckt lna VDD VSS INP INN OUTP OUTN IREF\n", ".subckt lna VDD VSS INP INN OUTP OUTN IREF VCM\n", "ports"),
 ])
-def test_a_netlist_that_drifts_from_the_probed_amplifier_is_caught(old, new, message):
+def test_a_netlist_that_drifts_from_the_open_amplifier_is_caught(old, new, message):
     text = NETLIST.read_text()
-    assert text.count(old) == 1
-    found = differences(text.replace(old, new), LOOP.read_text(), BROKEN[LOOP])
+    lna = text[text.index(".subckt lna VDD"):]
+    lna = lna[:lna.index(".ends") + len(".ends")]
+    assert lna.count(old) == 1
+    found = differences(text.replace(lna, lna.replace(old, new)), OPEN_NETLIST.read_text())
     assert len(found) == 1 and message in found[0], found
 
 
-def test_an_unbroken_ota_in_the_bench_is_caught():
-    text = LOOP.read_text().replace("xota vdd vss ota_gp ota_gn ", "xota vdd vss gp gn ")
-    assert differences(NETLIST.read_text(), text, BROKEN[LOOP]) == ["the broken nets reach [], not the OTA alone"]
+def test_an_unbroken_ota_in_the_open_amplifier_is_caught():
+    unbroken = "XOTA VDD VSS GP GN OUTP OUTN VBP VBPC IREF VBNC CMC lna_ota"
+    text = OPEN_NETLIST.read_text().replace("XOTA VDD VSS OTA_GP OTA_GN OUTP OUTN VBP VBPC IREF VBNC OTA_CMC lna_ota",
+                                            unbroken)
+    assert differences(NETLIST.read_text(), text) == ["the broken nets reach [], not the OTA alone"]
 
 
 # probe arithmetic
@@ -406,7 +417,7 @@ def test_a_real_plot_reads_as_before_and_a_complex_one_only_when_asked(tmp_path)
 # ideal loops, probed by the benches' own lines
 
 def probed_as_the_bench(deck, ideal):
-    """An ideal amplifier in place of lna_probed, with the bench's instance, probes and control section."""
+    """An ideal amplifier in place of lna_open, with the bench's instance, probes and control section."""
     text = deck.read_text()
     netlist, control = text.split("\n.control\n")
     probes = [line for line in netlist.splitlines() if line.startswith(PROBE_LINES)]
@@ -475,7 +486,7 @@ def loop_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_tt")
     extra = echo_kit({"gm": f"{PAIR}[gm]", "cgg": f"{PAIR}[cgg]", "vcm": "v(xlna.vcm)",
                       "vout": "(v(outp) + v(outn)) / 2"})
-    log = spice.run(before_end_of_control(at_corner(LOOP.read_text(), TT), extra), folder, "loop")
+    log = spice.run(before_end_of_control(at_corner(LOOP.read_text(), TT, OPEN_NETLIST), extra), folder, "loop")
     result = run_post("loop", str(folder))
     assert result.returncode == 0, result.stderr
     return log, folder, result.stdout
@@ -540,7 +551,7 @@ def cmloop_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cmloop_tt")
     extra = echo_kit({"gm_cmfb": f"{CMFB_PAIR}[gm]", "cgg_cmfb": f"{CMFB_PAIR}[cgg]",
                       "gm_diode": f"{MIRROR_DIODE}[gm]"})
-    log = spice.run(before_end_of_control(at_corner(CMLOOP.read_text(), TT), extra), folder, "cmloop")
+    log = spice.run(before_end_of_control(at_corner(CMLOOP.read_text(), TT, OPEN_NETLIST), extra), folder, "cmloop")
     result = run_post("cmloop", str(folder))
     assert result.returncode == 0, result.stderr
     return log, folder, result.stdout
@@ -581,11 +592,11 @@ def test_the_common_mode_margin_matches_an_open_loop_run_loaded_by_the_forward_s
     _, folder, printed = cmloop_run
     netlist = CMLOOP.read_text().split("\n.control\n")[0]
     lines = [line for line in netlist.splitlines() if not line.startswith(PROBE_LINES[1:])]
-    lines += ["l_break xlna.cmc ota_cmc 1e9", "c_drive drive ota_cmc 1", "v_drive drive 0 dc 0 ac 1",
-              f"c_replica xlna.cmc 0 {forward_capacitance(folder, 4e3):.6g}",
+    lines += ["l_break cmc ota_cmc 1e9", "c_drive drive ota_cmc 1", "v_drive drive 0 dc 0 ac 1",
+              f"c_replica cmc 0 {forward_capacitance(folder, 4e3):.6g}",
               ".control", "set num_threads=1", NO_TRANSIENT_OP, "set filetype=ascii", "ac dec 50 1 10meg",
-              "write open.raw v(xlna.cmc) v(ota_cmc)", ".endc", ".end"]
-    spice.run(at_corner("\n".join(lines) + "\n", TT), tmp_path, "open")
+              "write open.raw v(cmc) v(ota_cmc)", ".endc", ".end"]
+    spice.run(at_corner("\n".join(lines) + "\n", TT, OPEN_NETLIST), tmp_path, "open")
     vectors = spice.read_raw(tmp_path / "open.raw", flags="complex")
-    margin, _ = loopgain.phase_margin(vectors["frequency"], -vectors["v(xlna.cmc)"] / vectors["v(ota_cmc)"])
+    margin, _ = loopgain.phase_margin(vectors["frequency"], -vectors["v(cmc)"] / vectors["v(ota_cmc)"])
     assert figure(printed, "pm_deg") == pytest.approx(margin, abs=3)

@@ -318,11 +318,11 @@ def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
     assert netlist.check(amplifier, amplifier_netlisted) == {
         "lna_input_pair": 2, "lna_cap_array": 4, "lna_pseudores": 4, "lna_input_res": 8,
         "lna_nstack": 8, "lna_pstack": 4, "lna_vcm": 5, "lna_prbias": 2, "lna_bias": 14, "lna_ota": 12,
-        "lna_cmfb": 8, "lna": 7}
+        "lna_cmfb": 8, "lna": 7, "lna_open": 7}
 
     top = amplifier_netlisted / "lna.spice"
     assert re.search(r"^\.subckt lna VDD VSS INP INN OUTP OUTN IREF$", top.read_text(), re.MULTILINE)
-    assert set(netlist.read_netlist(top)) == set(netlist.CELLS)
+    assert set(netlist.read_netlist(top)) == set(netlist.CELLS) - {"lna_open"}
     assert device_line(top, "XFB") == "XFB GP OUTN GN OUTP VPR VCM VSS lna_pseudores"
     assert device_line(top, "XTAIL") == "XTAIL S VBP VDD VDD lna_pstack m=12"
 
@@ -359,11 +359,13 @@ def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
         assert f"  {line}\n" in values
 
 
-def test_lna_netlist_holds_every_cell_once(amplifier_netlisted):
-    text = (amplifier_netlisted / "lna.spice").read_text()
-    for cell in netlist.CELLS:
+@pytest.mark.parametrize("top", ["lna", "lna_open"])
+def test_lna_netlist_holds_every_cell_once(amplifier_netlisted, top):
+    text = (amplifier_netlisted / f"{top}.spice").read_text()
+    cells = [cell for cell in netlist.CELLS if cell == top or cell not in ("lna_open", "lna")]
+    for cell in cells:
         assert len(re.findall(rf"^\.subckt {cell} ", text, re.MULTILINE)) == 1, cell
-    assert text.count(".ends") == len(netlist.CELLS)
+    assert text.count(".ends") == len(cells)
 
 
 @pytest.mark.parametrize("cell, old, new, message", [

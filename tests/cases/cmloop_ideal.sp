@@ -7,7 +7,7 @@ ideal common-mode loop, probed by the probe lines and the control section of ben
 .param two_pi=6.283185307179586 pole=3k rf=1meg co=1p
 .param cg={1/(two_pi*pole*rf)} gm={2*two_pi*pole*co/3}
 
-.subckt lna_probed vdd vss inp inn outp outn iref ota_cmc
+.subckt lna_open vdd vss inp inn outp outn iref gp gn ota_gp ota_gn cmc ota_cmc
 g_stage outp vss ota_cmc vss {gm}
 c_out outp vss {co}
 r_leak outp vss 1e15
@@ -21,4 +21,8 @@ r_inp inp vss 1meg
 r_inn inn vss 1meg
 r_outn outn vss 1meg
 r_iref iref vss 1meg
-.ends lna_probed
+r_gp gp vss 1meg
+r_gn gn vss 1meg
+r_ota_gp ota_gp vss 1meg
+r_ota_gn ota_gn vss 1meg
+.ends lna_open

@@ -9,7 +9,7 @@ ideal differential loop, probed by the probe lines and the control section of be
 .param two_pi=6.283185307179586 crossing=1k rf=1meg co=1p
 .param cg={1/(two_pi*crossing*rf)} gm={sqrt(2)*two_pi*crossing*co/2}
 
-.subckt lna_probed vdd vss inp inn outp outn iref ota_gp ota_gn
+.subckt lna_open vdd vss inp inn outp outn iref gp gn ota_gp ota_gn cmc ota_cmc
 g_stage outn outp ota_gp ota_gn {gm}
 c_out_p outp vss {co}
 c_out_n outn vss {co}
@@ -27,4 +27,6 @@ r_vdd vdd vss 1meg
 r_inp inp vss 1meg
 r_inn inn vss 1meg
 r_iref iref vss 1meg
-.ends lna_probed
+r_cmc cmc vss 1meg
+r_ota_cmc ota_cmc vss 1meg
+.ends lna_open
