@@ -64,10 +64,83 @@ The kit's BSIM4 junctions carry no noise, and its gate-biased channels far less 
 A first operating point sets the conductance of each injector from a replica of the drawn element, whose terminals follow the LNA's nodes through controlled sources, or from the well diode's own small-signal conductance.
 The deck then alters each injector, resets and runs the noise analysis, so each conductance is the kit's at the bench's own corner and temperature.
 
+Loop benches
+------------
+
+benches/loop.sp and benches/cmloop.sp measure the differential loop and the common-mode loop with Tian's probe, on the bridge's Thevenin form, the 1 pF loads and the 16 well diodes.
+The OTA's gates and its CMC pin are inner nets of lna, so both benches drive lna_open, the LNA's schematic with those pins on ports of their own.
+kisa_gmid.netlist holds lna_open equal to lna apart from those three nets, and tests/test_loop.py repeats the comparison on the netlist files.
+The loop bench joins the CMC pins and breaks both gates, with the probes driven in antiphase, and the cmloop bench joins the gates and breaks CMC.
+Each bench runs two AC sweeps from 1 Hz to 10 MHz at 50 points a decade, one with the probe's series voltage and one with its shunt current, and writes both as ASCII raw files.
+benches/loop_post.py combines them in kisa_gmid.loopgain into the loop gain, which is positive at low frequency for negative feedback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - pm_deg
+     - 180° plus the unwrapped phase of the loop gain where its magnitude falls through 1, interpolated in log frequency
+   * - ota_ugbw_khz
+     - the frequency at which the OTA's differential output over the voltage between its gates falls through 1, from the voltage-injection sweep of the loop bench
+
+The script fails when the loop gain crosses 1 not at all, more than once or only upward, when the phase steps by more than 90° between two points, and on a missing or garbled raw file.
+On ideal loops probed by the benches' own lines, it gives 45.000° and 1.414 kHz where the hand figures are 45° and √2 kHz, and 60.000° for the common-mode loop.
+
+AC bench
+--------
+
+benches/ac.sp sweeps the differential gain from VIN from 10 nHz to 100 kHz at 20 points a decade, and then runs three single-point analyses at 100 Hz, each with one source on: VIN, an AC source on VDD, and a common-mode source under both sides of the bridge.
+It prints gain_db, psrr_db, the differential gain over the gain from VDD to the differential output, and cmrr_db, the differential gain over the gain from the common-mode source to the differential output.
+benches/ac_post.py prints hp_corner_hz, the highest frequency below the greatest gain of the sweep at which the gain rises through that gain over √2, interpolated on log-log axes.
+It fails when the greatest gain lies at either end of the sweep or when the lowest point is already within 3 dB of it.
+At 100 °C the greatest gain sags to about 7.8 near 400 Hz, because the OTA's own pole lies only a decade higher, and the corner is taken against that value.
+Without mismatch the two halves are equal, so PSRR and CMRR at the corners are rounding residue of a symmetric circuit, and only the mismatch samples give them meaning.
+
+Offset bench
+------------
+
+benches/offset.sp runs one operating point and prints offset_mv, v(GP) − v(GN) in mV, and vout_dm_mv, the differential output in mV.
+The OTA's DC gain of about 7700 against the feedback stacks' DC transfer of about 0.28 holds the OTA's own offset across its gates.
+The outputs then split by the offset over that transfer, about 3.6 times the offset.
+
+THD bench
+---------
+
+benches/thd.sp drives the bridge with a 100 Hz tone whose amplitude gives 0.8 Vpp at the differential output, and benches/thd_post.py prints thd_pct from harmonics 2 to 5 of the last two whole periods.
+It starts from the large-signal steady state of the pseudo-resistor nodes (DR-12).
+Every slow node, the OTA inputs, the inner nodes of the feedback and sense stacks, CMS, the outputs and the proof-mass nodes, takes its initial voltage from a parameter, and Newton passes inside one ngspice session move them until the mean current into each over one period is under 1e-3 of the signal current of Cf.
+The mean currents are the elements' own conduction currents, so they carry a sample's mismatch.
+kisa_gmid.harmonics resamples the record onto 500 points per period, removes a linear drift, and fails on a tone that leaks between the harmonic bins.
+The document "THD bench, short and long forms" holds the method, the long form that reaches the same state by a long transient, and the comparison of the two.
+``signoff run signoff/lna.toml -D thd=benches/thd_long.sp`` runs the long form in place of the short one.
+
+DR bench
+--------
+
+benches/dr.py is a command that writes its own decks from the header and the netlist that the sign-off gives it.
+It runs benches/noise.sp as it stands and integrates its input-referred density over 5 Hz to 200 Hz with the noise bench's own script.
+It then runs benches/dr_staircase.sp, a 100 Hz tone whose amplitude steps by 1.6 at zero crossings, eleven steps of four periods from 3 mV to 0.33 V peak at VIN, and reads THD at each step from its last two periods.
+The THD bench's deck then finds the steady state at three quarters of the output at the first staircase's 1% point, and a second staircase of seven steps round that point starts from it.
+The 1% point is the first step at or over 1%, interpolated on log-log axes with the step below it.
+dr_db is 20 log10 of the VIN rms at that point over the integrated noise.
+The bench fails when no step reaches 1%, when the first is already over it, or when the steady state is not reached.
+
+Power-up bench
+--------------
+
+benches/powerup.sp starts every node at 0 V, ramps VDD from 0 V to 1.8 V in 1 ms, and runs for 1000 s with at most 20000 points.
+IREF follows VDD as a PMOS mirror's output would, so it carries no current while VDD is at IREF.
+benches/powerup_post.py prints settle_ms, the last time at which the output common mode enters a band of 20 mV round the final VCM, and fails when the run ends outside the band, when the entry comes in the second half of the run, or when the run stops short.
+The band is twice the CMFB's resting offset of 9.6 mV at ff_hot, and it stays inside the sizing's smallest headroom margin of 33 mV.
+It also prints VCM, the output and input common modes and VPR at the end, and the bias voltages at 1 ms, 10 ms and 100 ms.
+signoff/lna.toml holds the row at ss_cold and ff_hot with a limit of 1 s, three times the 0.30 s that the divider alone took to reach 0.70 V at ss and 0 °C in the review.
+
 Figures
 -------
 
-These are the figures of ``signoff run signoff/lna.toml --only spec`` on the schematic sized by design/lna.sizes.json.
+These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit ff2502d, on the schematic sized by design/lna.sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +160,95 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` on the sch
      - 36.53
    * - vn_uvrms
      - 11.94
-     - 9.28
-     - 287.2
+     - 9.27
+     - 288.0
      - 9.33
-     - 290.9
+     - 295.5
+   * - loop pm_deg
+     - 87.9
+     - 87.5
+     - 88.0
+     - 87.9
+     - 88.2
+   * - ota_ugbw_khz
+     - 38.7
+     - 39.6
+     - 32.9
+     - 40.6
+     - 33.3
+   * - cmloop pm_deg
+     - 60.2
+     - 59.3
+     - 64.1
+     - 61.8
+     - 63.8
+   * - psrr_db
+     - 124.5
+     - 154.4
+     - 91.7
+     - 137.7
+     - 189.0
+   * - hp_corner_hz
+     - 0.033
+     - 0.00074
+     - 35.7
+     - 0.0012
+     - 45.7
+   * - thd_pct
+     - 0.0035
+     - 0.0036
+     - 1.82
+     - 0.0033
+     - 2.25
+   * - dr_db
+     - 74.7
+     - 76.3
+     - 30.8
+     - 76.6
+     - 29.1
+   * - flicker_corner_hz
+     - 49.2
+     - 58.7
+     - 36.0
+     - 56.7
+     - 34.3
+   * - settle_ms
+     -
+     - 150521
+     -
+     -
+     - 3.0
 
-Over 30 mismatch samples at tt, iq_na stays at or below 38.15 nA and vn_uvrms lies between 11.2 µVrms and 13.3 µVrms, with 21 samples over the 12 µVrms row.
-The flicker corner lies between 34.4 Hz (ff_hot) and 58.6 Hz (ss_cold), against the 20 Hz of its stretch row.
+Over 30 mismatch samples at tt, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Samples
+   * - iq_mc
+     - 34.81 nA to 38.14 nA
+   * - noise_mc
+     - 11.56 µVrms to 16.62 µVrms, 23 over 12 µVrms
+   * - pm_mc
+     - 87.8° to 118.4°
+   * - cm_pm_mc
+     - 58.1° to 98.2°
+   * - psrr_mc
+     - 38.9 dB to 116.8 dB, 7 under 50 dB
+   * - thd_mc
+     - 0.0005% to 0.0089% in 21 samples, no figure in 9
+   * - dr_mc
+     - 73.7 dB to 74.8 dB in 19 samples, 46.4 dB to 47.8 dB in 3, no figure in 8
+   * - offset
+     - 3σ about the mean from −3.63 mV to 2.66 mV
+   * - cmrr
+     - 67.5 dB to 87.4 dB
+
+The seven samples under 50 dB of PSRR are those whose output common mode collapses to 0.14 V to 0.41 V at the op bench (DR-21), and the same seven read 96.9° to 118.4° of differential loop margin and 73.8° to 98.2° of common-mode margin, against at most 90.7° and 70.2° in the others.
+The thd bench finds no steady state in seven of them and in two more, and the dr bench gives no figure in eight samples and under 47.8 dB in three.
+The kit draws the threshold mismatch of a device from its own area and its mult parameter, so a unit instance with m=6 mismatches as one device copied six times, and the schematic's sinks and tail mismatch by √6 and √12 more than six and twelve drawn units would.
 
 A run of benches/noise.sp at tt, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.43 and channel injectors 4.32.
 At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms, and the feedback channels add about 165 µVrms.

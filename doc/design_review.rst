@@ -298,10 +298,10 @@ Their figures come from the documents "DC shift of the OTA input under a 0.2 V s
      - 2 (study), 3 (benches)
      - lna:spec:thd, lna:spec:dr
 
-Noise row at the hot corners
-----------------------------
+Noise and DR rows at the hot corners
+------------------------------------
 
-The plan expects the noise row to be out of reach at ss_hot and ff_hot with this sensor.
+The plan expects the noise and dr rows to be out of reach at ss_hot and ff_hot with this sensor.
 A release needs the analysis below and three recorded attempts.
 
 Analysis
@@ -333,6 +333,14 @@ Attempts
        The noise bench carries an injector on every junction, channel and well of the pseudo-resistors.
      - 290.9 µVrms on the schematic (``signoff run signoff/lna.toml --only spec``), of which the four junction injectors give about 222 µVrms, the floor by hand within 2%, and the feedback channels about 165 µVrms.
        ss_hot gives 287.2 µVrms.
+       After the CMFB's change to one steered unit the same run gives 295.5 µVrms at ff_hot and 288.0 µVrms at ss_hot, and the dr bench 29.1 dB and 30.8 dB.
+   * - 3
+     - The gain traded for input range, in copies of the netlist run through the dr bench's method with a first staircase up to 0.84 V peak.
+       Halving Cin leaves the 1% point at the same output swing and raises the noise of the OTA inputs referred through Cseries, so the dynamic range moves by 0.1 dB.
+       Raising Cf lowers the gain and the stacks' current against that of Cf, which moves the 1% point up.
+     - dr_db at ff_hot of 29.1 dB at a gain of 8, 41.0 dB with Cf of 2 units (gain 4), 58.0 dB with 4 units (gain 2) and 64.8 dB with 8 units (gain 1).
+       The noise at VIN stays near 295 µVrms, and at tt it rises to 12.6, 14.1 and 17.1 µVrms, over the 12 µVrms of the row from a gain of 2.
+       The dr row at the hot corners can be met only at a gain that fails the noise row at tt.
 
 LNA schematic
 -------------
@@ -369,3 +377,82 @@ The sizing also found that the plan's sink stacks at a gm/ID of 8 cannot be mirr
 The sinks are therefore units of eight 0.42/16 µm devices at a gm/ID of 16 to 20, and their noise is the second largest line of the budget after the input pair.
 At tt the schematic meets the noise row with 0.06 µVrms to spare, and over mismatch it does not.
 
+Benches of step 3
+-----------------
+
+The loop, cmloop, ac, offset, thd, dr and power-up benches measure every remaining row on the schematic.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` at commit ff2502d unless an entry names another run, and the document "LNA benches" holds them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - State after the benches of step 3
+   * - DR-5
+     - The first schematic steered two of seven sink units per side with no compensation, and the cmloop bench measured 33.8° to 37.5° at the five corners, because the pole of the CMC node near 3.5 kHz lay under the crossing near 4 kHz.
+       The sizing now models the loop and steers the most units that leave it 60° by hand, which is one.
+       The cmloop bench measures 59.3° to 64.1° at the corners and 58.1° to 98.2° over 30 samples, so cm_pm and cm_pm_mc are met on the schematic.
+   * - DR-12
+     - The thd bench finds the steady state inside its own deck, by Newton passes on the mean current into every slow node, and the dr bench takes the same state near its 1% point.
+       At ss_hot and ff_hot, where the slow nodes settle within 0.5 s, the long form agrees with the short form within 0.06 mV on every node and within 0.01% of THD (document "THD bench, short and long forms").
+       Under the full tone the sense stacks rectify the swing and the output common mode settles about 150 mV under VCM at every corner, which is UT ln I0(0.2 V / UT) by hand.
+   * - DR-15
+     - With the wells on VCM, THD at 0.8 Vpp is 1.82% at ss_hot and 2.25% at ff_hot, against 4.07% with the wells on the outputs in the review.
+       The cause is DR-20 and not the wells.
+   * - DR-16
+     - The power-up bench starts the bias cell from 0 V at every corner.
+       Every branch hangs from IREF through mirrors into diode loads, so no branch can rest at zero current while IREF flows, and VBNC and VBPC reach their operating points within 10 ms.
+   * - DR-20
+     - At ss_hot and ff_hot the feedback stacks carry 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current divided by the impedance of Cf predicts the output's third harmonic within 0.4% of the bench.
+       The thd row is unmet there, and the 1% point of the dr bench falls to 0.21 Vpp and 0.17 Vpp.
+       At tt and the cold corners the stacks' share is far smaller, and THD is 0.0033% to 0.0036%.
+
+The benches also found three more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 18 10 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+     - Open row
+   * - DR-21
+     - The CMFB cannot pull CMS more than about 7 mV under VCM.
+       Below VCM the gate-biased sense elements conduct exponentially less, while the junctions of CMS still leak toward the wells on VCM, so the sense stacks' DC transfer from the outputs collapses.
+       The mismatch of the folding sinks, the tail and the error pair asks for CMS from 9.3 mV under to 40.2 mV over VCM, in 30 runs of the op bench with the kit's mismatch section and seeds 1 to 30, of which 9 ran the output common mode far under VCM.
+       In the sign-off's 30 samples, 7 run it to 0.14 V to 0.41 V.
+       Those samples give 38.9 dB to 48.9 dB of PSRR, the thd bench finds no steady state in them, and the dr bench gives 46.4 dB to 47.8 dB or none.
+     - high
+     - None yet.
+       An error pair whose CMS device is twice the VCM device sets CMS about 23 mV over VCM, where the sense stacks conduct.
+       In a copy of the netlist it left none of the 30 runs above collapsed, with CMS from 8.4 mV to 66.2 mV over VCM, and kept the common-mode margin at 59.2° to 72.6°.
+       It also lifts the output common mode to 44 mV to 65 mV over VCM at the corners, and with it the feedback stacks' conduction at the output peaks, so THD rose from 2.25% to 6.93% at ff_hot and to 6.60% at ss_hot, while tt gave 0.0009%.
+       A larger gate drive for the sense stacks would widen the range by UT ln of the conductance ratio, but at 100 °C the stacks would then draw nanoamperes from the outputs at the peaks of the swing.
+       A larger steered share widens it too but lowers the common-mode margin.
+     - The psrr_mc, thd_mc and dr_mc rows.
+     - 3 (benches), 5 (extraction)
+     - lna:spec:psrr_mc, lna:spec:thd_mc, lna:spec:dr_mc
+   * - DR-22
+     - A capacitor from CMS to VSS, which raised the common-mode margin to 67.2° to 72.8° with one MIM unit, starts empty at power-up like the sense capacitors.
+       The CMFB then brings CMS to VCM with the outputs 0.36 V higher, they run to VDD for tens of milliseconds and drag VCM and VPR up, and only the sense stacks can move the charge back, which took about an hour at 0 °C in the power-up bench.
+       The same capacitor to VCM left 54.6° at ss_hot, because it couples CMS into the error pair's other input.
+     - high
+     - CMS carries no capacitor but the sense capacitors, and the CM loop is compensated by its steered share alone.
+     - The power-up row.
+     - 3 (sizing and benches)
+     - lna:spec:powerup
+   * - DR-23
+     - At power-up the OTA inputs start at 0 V and charge through the feedback stacks, which takes hours at 0 °C, where they still sit at 0.10 V after 1000 s.
+       The CMFB's finite DC gain lets the output common mode follow them by more than 20 mV until 150.5 s at ss_cold.
+       Runs of the same bench at the other corners through the tests' corner substitution settle in 111 s at ff_cold, 3.1 s at tt and 3 ms at the hot corners.
+     - medium
+     - None yet.
+       A reset that holds the OTA inputs and CMS at VCM until the bias cell has started would remove it, and the plan has none.
+     - The power-up row at ss_cold.
+     - 3 (benches)
+     - lna:spec:powerup

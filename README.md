@@ -5,9 +5,9 @@ Its first block is the capacitively coupled low-noise amplifier (LNA) of the hig
 The tool counts only when an LNA that it sized is laid out, clean in DRC and LVS, and within its specification after extraction over corners and mismatch.
 
 The tool sizes the whole LNA from the specification and the device tables, and the xschem schematic of the LNA takes every size from the sizing's output.
-The op and noise benches measure the schematic at every corner of the specification.
+Its benches measure every row of the specification on the schematic at every corner and over 30 mismatch samples.
 The pseudo-resistor cells, the input pair and the capacitor array are laid out from the project's own primitives.
-The layout of the whole LNA and the other benches come later.
+The layout of the whole LNA comes later.
 
 ## Set-up
 
@@ -58,6 +58,7 @@ The sign-off compares the committed copy with the one just built, so copy the ne
 | Cell | Ports | Contents |
 |---|---|---|
 | lna | VDD VSS INP INN OUTP OUTN IREF | the whole LNA, schematic only: lna_ota, lna_cmfb, lna_bias, lna_vcm and the four cells below |
+| lna_open | VDD VSS INP INN OUTP OUTN IREF GP GN OTA_GP OTA_GN CMC OTA_CMC | lna with the OTA's gates and its CMC pin on ports of their own, for the loop benches, schematic only |
 | lna_input_pair | GP GN DP DN S VSS | two pfet_01v8 of 4.5 um fingers as the sizes give them, ABBA common centroid in two rows with dummies, n-well tied to the common source S, n+ ring at S and p+ guard ring at VSS |
 | lna_cap_array | INP INN GP GN OUTP OUTN VSS | 50 fF cap_mim_m3_1 units, Cin of 40 units and Cf of one unit on each side, common centroid, with a ring of dummy units at VSS |
 | lna_pseudores | PA PB NA NB G W VSS | the feedback pair, two stacks of two gate-biased pfet_01v8 elements of 0.42/4 um, gates on G, each element in its own n-well tied to W, p+ guard ring at VSS |
@@ -71,6 +72,7 @@ IREF takes 1 nA from outside, which the op bench supplies from VDD.
 ## Sign-off status
 
 `signoff run signoff/lna.toml` ends SIGNOFF OPEN while signoff/pending holds a row.
+`signoff run signoff/lna.toml -D thd=benches/thd_long.sp` runs the THD bench's long form, which is kept out of CI.
 Each row names an item that is not met or not built yet, with its reason.
 CI prints the list after every run.
 
@@ -82,7 +84,8 @@ CI prints the list after every run.
 | doc/tables.rst | the gm/ID tables, their grid and conventions, and the lookup |
 | doc/pseudores.rst | the pseudo-resistor study and the path chosen for the LNA |
 | doc/sizing.rst | the LNA sizing, its device model and its report |
-| doc/benches.rst | the op and noise benches, their injectors and their figures |
+| doc/benches.rst | the benches, their methods and their figures on the schematic |
+| studies/thd_long/results.md | the THD bench's short and long forms, compared, and the cause of THD at 100 °C |
 | studies/prbias/results.md | the VPR generator of the feedback stacks' gates, with the decks behind each figure |
 | studies/pseudores/results.md | every path of the pseudo-resistor study at every corner, as its command writes them |
 | studies/pseudores_shift/results.md | the DC shift of the OTA input under a 0.2 V swing, with the decks behind each figure |
