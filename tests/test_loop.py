@@ -600,3 +600,19 @@ def test_the_common_mode_margin_matches_an_open_loop_run_loaded_by_the_forward_s
     vectors = spice.read_raw(tmp_path / "open.raw", flags="complex")
     margin, _ = loopgain.phase_margin(vectors["frequency"], -vectors["v(cmc)"] / vectors["v(ota_cmc)"])
     assert figure(printed, "pm_deg") == pytest.approx(margin, abs=3)
+
+
+def test_the_sizing_predicts_the_common_mode_margin_within_five_degrees(cmloop_run):
+    """The sizing report's common-mode margin by hand at tt against the cmloop bench. The hand
+    model takes the sense path as capacitive, with one pole at the origin and two above."""
+    _, _, printed = cmloop_run
+    report = ROOT / "build" / "sizing" / "report.md"
+    if not report.is_file():
+        raise spice.SpiceError(f"no sizing report at {report}; run `make size`")
+    rows = [line for line in report.read_text().splitlines() if line.startswith("| CM loop margin by hand (deg) |")]
+    header = [line for line in report.read_text().splitlines() if line.startswith("| Pole (Hz) |")]
+    assert len(rows) == 1 and len(header) == 1
+    corners = [cell.strip() for cell in header[0].strip("|").split("|")][1:]
+    margins = [float(cell) for cell in rows[0].strip("|").split("|")[1:]]
+    predicted = dict(zip(corners, margins))["tt"]
+    assert figure(printed, "pm_deg") == pytest.approx(predicted, abs=5)
