@@ -407,6 +407,9 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` at comm
      - At ss_hot and ff_hot the feedback stacks carry 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current divided by the impedance of Cf predicts the output's third harmonic within 0.4% of the bench.
        The thd row is unmet there, and the 1% point of the dr bench falls to 0.21 Vpp and 0.17 Vpp.
        At tt and the cold corners the stacks' share is far smaller, and THD is 0.0033% to 0.0036%.
+       A VPR generator with two leaking nfet drains in place of four lowers the stacks' gate drive, and in a copy of the netlist it gave 0.34% at ff_hot, 0.0035% at tt and 11.19 µVrms of noise at tt.
+       The CMFB sense stacks share VPR, though, so the same copy collapsed the output common mode in 7 of the first 12 mismatch runs (DR-21), and its operating point did not converge at ss_cold.
+       Separate gate biases for the feedback and the sense stacks are the next step.
 
 The benches also found three more faults.
 
