@@ -395,7 +395,7 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` at comm
        The cmloop bench measures 59.3° to 64.1° at the corners and 58.1° to 98.2° over 30 samples, so cm_pm and cm_pm_mc are met on the schematic.
    * - DR-12
      - The thd bench finds the steady state inside its own deck, by Newton passes on the mean current into every slow node, and the dr bench takes the same state near its 1% point.
-       At ss_hot and ff_hot, where the slow nodes settle within 0.5 s, the long form agrees with the short form within 0.06 mV on every node and within 0.01% of THD (document "THD bench, short and long forms").
+       At ss_hot and ff_hot, where the slow nodes settle within 0.5 s, the long form agrees with the short form within 0.013 mV on the stack nodes, 0.08 mV on the output common mode and 0.0002 percentage points of THD (document "THD bench, short and long forms").
        Under the full tone the sense stacks rectify the swing and the output common mode settles about 150 mV under VCM at every corner, which is UT ln I0(0.2 V / UT) by hand.
    * - DR-15
      - With the wells on VCM, THD at 0.8 Vpp is 1.82% at ss_hot and 2.25% at ff_hot, against 4.07% with the wells on the outputs in the review.
@@ -404,7 +404,7 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` at comm
      - The power-up bench starts the bias cell from 0 V at every corner.
        Every branch hangs from IREF through mirrors into diode loads, so no branch can rest at zero current while IREF flows, and VBNC and VBPC reach their operating points within 10 ms.
    * - DR-20
-     - At ss_hot and ff_hot the feedback stacks carry 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current divided by the impedance of Cf predicts the output's third harmonic within 0.4% of the bench.
+     - At ss_hot and ff_hot the feedback stacks carry 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current divided by the impedance of Cf predicts the output's third harmonic within 0.6% of the bench.
        The thd row is unmet there, and the 1% point of the dr bench falls to 0.21 Vpp and 0.17 Vpp.
        At tt and the cold corners the stacks' share is far smaller, and THD is 0.0033% to 0.0036%.
        A VPR generator with two leaking nfet drains in place of four lowers the stacks' gate drive, and in a copy of the netlist it gave 0.34% at ff_hot, 0.0035% at tt and 11.19 µVrms of noise at tt.
