@@ -273,6 +273,11 @@ def steady_state(folder, header, netlist, output_peak):
     return steady_voltages(Path(folder) / thd_post.STATE)
 
 
+def coarse(text, steps):
+    """The staircase deck as it stands, or with this many steps at its own first amplitude and ratio."""
+    return text if steps is None else with_parameter(text, "steps", str(int(steps)))
+
+
 def fine(centre):
     """First amplitude and ratio of the run around the 1% point."""
     return centre / SPAN, SPAN ** (2 / (FINE_STEPS - 1))
@@ -330,16 +335,21 @@ def main(argv=None, environment=None):
                              "the tone (DR-12), or from the operating point for a comparison")
     parser.add_argument("--passes", type=int, default=1,
                         help="steady states taken in turn nearer the 1%% point; one in the short form")
+    parser.add_argument("--coarse-steps", type=int,
+                        help="steps of the first staircase, for a gain too low to reach 1%% THD in the deck's own")
     args = parser.parse_args(argv)
     if args.passes < 1:
         parser.error("--passes must be 1 or more")
+    if args.coarse_steps is not None and args.coarse_steps < 2:
+        parser.error("--coarse-steps must be 2 or more")
     environment = os.environ if environment is None else environment
     try:
         folder, header, netlist = locations(args, environment)
         log = spice.run(with_header(NOISE.read_text(), header, netlist), folder / "noise", "noise")
         noise = noise_rms(log, folder / "noise")
         text = STAIRCASE.read_text()
-        estimate, estimate_output = one_percent(folder / "coarse", header, netlist, text, "coarse", False)
+        estimate, estimate_output = one_percent(folder / "coarse", header, netlist, coarse(text, args.coarse_steps),
+                                                "coarse", False)
         passes = []
         if args.start == "quiescent":
             # from the operating point the slow nodes drift through every

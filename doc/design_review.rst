@@ -339,7 +339,7 @@ Attempts
        Halving Cin leaves the 1% point at the same output swing and raises the noise of the OTA inputs referred through Cseries, so the dynamic range moves by 0.1 dB.
        Raising Cf lowers the gain and the stacks' current against that of Cf, which moves the 1% point up.
      - dr_db at ff_hot of 29.1 dB at a gain of 8, 41.0 dB with Cf of 2 units (gain 4), 58.0 dB with 4 units (gain 2) and 64.8 dB with 8 units (gain 1).
-       The noise at VIN stays near 295 µVrms, and at tt it rises to 12.6, 14.1 and 17.1 µVrms, over the 12 µVrms of the row from a gain of 2.
+       The noise at VIN stays near 295 µVrms, and at tt it rises to 12.6, 14.1 and 17.1 µVrms, over the 12 µVrms of the row at every gain under 8.
        The dr row at the hot corners can be met only at a gain that fails the noise row at tt.
 
 LNA schematic

@@ -441,6 +441,21 @@ def test_no_pass_at_all_is_refused():
     assert result.returncode == 2 and "--passes must be 1 or more" in result.stderr
 
 
+def test_a_wider_first_staircase_changes_only_its_number_of_steps():
+    text = STAIRCASE.read_text()
+    assert dr.coarse(text, None) == text
+    wider = dr.coarse(text, 13)
+    assert len(wider.splitlines()) == len(text.splitlines())
+    changed = [(before, after) for before, after in zip(text.splitlines(), wider.splitlines()) if before != after]
+    assert changed == [(".param frequency=100 step_periods=4 first_amplitude=3m ratio=1.6 steps=11",
+                        ".param frequency=100 step_periods=4 first_amplitude=3m ratio=1.6 steps=13")]
+
+
+def test_a_first_staircase_of_one_step_is_refused():
+    result = run(dict(os.environ), "--coarse-steps", "1")
+    assert result.returncode == 2 and "--coarse-steps must be 2 or more" in result.stderr
+
+
 def test_a_simulation_that_fails_fails_the_bench(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /nokit/sky130.lib.spice tt\n.temp 27\n")
@@ -490,3 +505,56 @@ def test_at_tt_the_steady_state_lowers_the_point_below_the_first_run_from_the_op
     steady = [line.split() for line in tt_run.splitlines() if line.startswith("pass 1 vin_steady_mvrms ")]
     assert len(steady) == 1
     assert float(steady[0][3]) < figure(tt_run, "vin_max_mvrms")
+
+
+# the study of the input range, studies/dr_range/run.py
+
+def load_range_study():
+    spec = importlib.util.spec_from_file_location("dr_range_run", ROOT / "studies" / "dr_range" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CAP_ARRAY = """.subckt lna_cap_array INP INN GP GN OUTP OUTN VSS
+XCin_p GP INP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=40 m=40
+XCin_n GN INN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=40 m=40
+XCf_p GP OUTN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XCf_n GN OUTP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+.ends
+"""
+
+
+def test_the_range_study_sets_cf_and_cin_in_units_and_nothing_else():
+    study = load_range_study()
+    assert study.with_units(CAP_ARRAY, 1, 40) == CAP_ARRAY
+    copy = study.with_units(CAP_ARRAY, 8, 20).splitlines()
+    assert copy[1].endswith("INP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=20 m=20")
+    assert copy[4].endswith("OUTP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=8 m=8")
+    assert [copy[0], copy[5]] == [CAP_ARRAY.splitlines()[0], ".ends"]
+    with pytest.raises(study.StudyError, match="1 lines 'XCf_"):
+        study.with_units(CAP_ARRAY.replace("XCf_n", "XC_n"), 2, 40)
+
+
+def test_the_range_study_gain_by_hand_is_cseries_over_cf():
+    study = load_range_study()
+    assert study.gain_by_hand(1, 40) == pytest.approx(8)
+    assert study.gain_by_hand(8, 40) == pytest.approx(1)
+    assert study.gain_by_hand(1, 20) == pytest.approx(20 / 3)
+
+
+def test_the_range_study_thd_deck_takes_the_output_peak_and_cf(tmp_path):
+    study = load_range_study()
+    lines = study.thd_deck(tmp_path / "cf4_cin40.spice", "ff_hot", 4, 0.65).splitlines()
+    assert ".param output_peak=0.65 feedback_capacitance=200f periods=2 points_per_period=500" in lines
+    assert [".temp 100", f".include {tmp_path / 'cf4_cin40.spice'}"] == lines[2:4]
+    assert lines[1] == f".lib {spice.kit_library()} ff"
+
+
+@pytest.mark.parametrize("job, message", [("1:40:tt:steady:1", "a job is"), ("1:40:tt:hot:1:13", "a start is"),
+                                          ("0:40:tt:steady:1:13", "1 or more"), ("1:40:tt:steady:1:wide", "whole"),
+                                          ("thd:1:40:tt:2.0", "within the supply"), ("thd:1:40:tt", "a thd job")])
+def test_a_garbled_range_study_job_fails(job, message):
+    study = load_range_study()
+    with pytest.raises(study.StudyError, match=message):
+        study.parse(job)
