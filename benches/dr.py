@@ -29,11 +29,13 @@ SETTLING = 2
 # the staircase deck's step ceiling is 1/200 of a period
 POINTS = 200
 SETTINGS = ("frequency", "step_time", "first_amplitude", "ratio", "steps")
-# the run around the 1% point spans its centre times and over 1.4 in seven
-# steps of 5 periods
+# The run around the 1% point spans its centre times and over 1.4 in seven
+# steps of 7 periods. With 5 periods, the steps near the 1% point at tt
+# leaked 0.0011 to 0.0013 of their fundamental between the harmonics in 8 of
+# 30 mismatch samples, over the 1e-3 that counts a step as settled.
 SPAN = 1.4
 FINE_STEPS = 7
-FINE_PERIODS = 5
+FINE_PERIODS = 7
 # The steady state of the slow nodes lowers the 1% point at tt and at the
 # cold corners, at tt from 1.55 Vpp to 1.28 Vpp, and the thd bench's
 # steady-state loop does not converge for an output much past that point

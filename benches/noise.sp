@@ -82,10 +82,10 @@ x_drain_fb_n2 xlna.xfb.n1 xlna.vcm noise_injector
 x_channel_fb_n2 xlna.xfb.n1 outp noise_injector
 
 * CMFB sense stacks
-x_replica_sense_p1 xlna.xcmfb.xsense.p1 xlna.vpr outp xlna.vcm element_replica
-x_replica_sense_p2 xlna.xcmfb.xsense.p1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
-x_replica_sense_n1 xlna.xcmfb.xsense.n1 xlna.vpr outn xlna.vcm element_replica
-x_replica_sense_n2 xlna.xcmfb.xsense.n1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
+x_replica_sense_p1 xlna.xcmfb.xsense.p1 xlna.vps outp xlna.vcm element_replica
+x_replica_sense_p2 xlna.xcmfb.xsense.p1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
+x_replica_sense_n1 xlna.xcmfb.xsense.n1 xlna.vps outn xlna.vcm element_replica
+x_replica_sense_n2 xlna.xcmfb.xsense.n1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
 x_source_sense_p1 outp xlna.vcm noise_injector
 x_drain_sense_p1 xlna.xcmfb.xsense.p1 xlna.vcm noise_injector
 x_channel_sense_p1 xlna.xcmfb.xsense.p1 outp noise_injector

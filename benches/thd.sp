@@ -74,10 +74,10 @@ x_replica_fb_p2 xlna.xfb.p1 xlna.vpr outn xlna.vcm element_replica
 x_replica_fb_n1 xlna.xfb.n1 xlna.vpr xlna.gn xlna.vcm element_replica
 x_replica_fb_n2 xlna.xfb.n1 xlna.vpr outp xlna.vcm element_replica
 * CMFB sense stacks
-x_replica_sense_p1 xlna.xcmfb.xsense.p1 xlna.vpr outp xlna.vcm element_replica
-x_replica_sense_p2 xlna.xcmfb.xsense.p1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
-x_replica_sense_n1 xlna.xcmfb.xsense.n1 xlna.vpr outn xlna.vcm element_replica
-x_replica_sense_n2 xlna.xcmfb.xsense.n1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
+x_replica_sense_p1 xlna.xcmfb.xsense.p1 xlna.vps outp xlna.vcm element_replica
+x_replica_sense_p2 xlna.xcmfb.xsense.p1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
+x_replica_sense_n1 xlna.xcmfb.xsense.n1 xlna.vps outn xlna.vcm element_replica
+x_replica_sense_n2 xlna.xcmfb.xsense.n1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
 * input stacks, first element
 x_replica_in_p1 xlna.xin.p1 inp inp 0 element_replica
 x_replica_in_n1 xlna.xin.n1 inn inn 0 element_replica
@@ -109,12 +109,12 @@ x_shifted_fb_n1_gn xlna.xfb.n1 xlna.vpr shifted_gn xlna.vcm element_replica
 x_shifted_fb_n1_fb_n1 shifted_fb_n1 xlna.vpr xlna.gn xlna.vcm element_replica
 x_shifted_fb_n2_fb_n1 shifted_fb_n1 xlna.vpr outp xlna.vcm element_replica
 x_shifted_fb_n2_outp xlna.xfb.n1 xlna.vpr shifted_outp xlna.vcm element_replica
-x_shifted_sense_p1_outp xlna.xcmfb.xsense.p1 xlna.vpr shifted_outp xlna.vcm element_replica
-x_shifted_sense_p1_sense_p1 shifted_sense_p1 xlna.vpr outp xlna.vcm element_replica
-x_shifted_sense_p2_sense_p1 shifted_sense_p1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
-x_shifted_sense_n1_outn xlna.xcmfb.xsense.n1 xlna.vpr shifted_outn xlna.vcm element_replica
-x_shifted_sense_n1_sense_n1 shifted_sense_n1 xlna.vpr outn xlna.vcm element_replica
-x_shifted_sense_n2_sense_n1 shifted_sense_n1 xlna.vpr xlna.xcmfb.cms xlna.vcm element_replica
+x_shifted_sense_p1_outp xlna.xcmfb.xsense.p1 xlna.vps shifted_outp xlna.vcm element_replica
+x_shifted_sense_p1_sense_p1 shifted_sense_p1 xlna.vps outp xlna.vcm element_replica
+x_shifted_sense_p2_sense_p1 shifted_sense_p1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
+x_shifted_sense_n1_outn xlna.xcmfb.xsense.n1 xlna.vps shifted_outn xlna.vcm element_replica
+x_shifted_sense_n1_sense_n1 shifted_sense_n1 xlna.vps outn xlna.vcm element_replica
+x_shifted_sense_n2_sense_n1 shifted_sense_n1 xlna.vps xlna.xcmfb.cms xlna.vcm element_replica
 x_shifted_in_p1_inp xlna.xin.p1 shifted_inp shifted_inp 0 element_replica
 x_shifted_in_n1_inn xlna.xin.n1 shifted_inn shifted_inn 0 element_replica
 

@@ -16,7 +16,7 @@ SCHEMATICS = ROOT / "xschem"
 RCFILE = SCHEMATICS / "xschemrc"
 
 FIRST_CELLS = ("lna_input_pair", "lna_cap_array", "lna_pseudores", "lna_input_res")
-AMPLIFIER_CELLS = ("lna_nstack", "lna_pstack", "lna_vcm", "lna_prbias", "lna_bias", "lna_ota",
+AMPLIFIER_CELLS = ("lna_nstack", "lna_pstack", "lna_vcm", "lna_prbias", "lna_psbias", "lna_bias", "lna_ota",
                    "lna_cmfb", "lna", "lna_open")
 CELLS = FIRST_CELLS + AMPLIFIER_CELLS
 PORTS = {
@@ -28,9 +28,10 @@ PORTS = {
     "lna_pstack": ["D", "G", "S", "B"],
     "lna_vcm": ["VDD", "VSS", "VCM"],
     "lna_prbias": ["VDD", "VSS", "VCM", "VPR"],
-    "lna_bias": ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR"],
+    "lna_psbias": ["VDD", "VSS", "VCM", "VPS"],
+    "lna_bias": ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR", "VPS"],
     "lna_ota": ["VDD", "VSS", "GP", "GN", "OUTP", "OUTN", "VBP", "VBPC", "IREF", "VBNC", "CMC"],
-    "lna_cmfb": ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPR"],
+    "lna_cmfb": ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPS"],
     "lna": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF"],
     "lna_open": ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF", "GP", "GN", "OTA_GP", "OTA_GN", "CMC",
                  "OTA_CMC"],
@@ -90,7 +91,7 @@ def schematic_sizes(sizes):
         values[f"{key}.W"] = entry["w"]
         values[f"{key}.L"] = entry["l"]
         values[f"{key}.m"] = int(entry["m"])
-    for name in ("replica", "leak"):
+    for name in ("replica", "leak", "sense_replica", "sense_leak"):
         entry = sizes["prbias"][name]
         values[f"prbias.{name}.W"] = entry["w"]
         values[f"prbias.{name}.L"] = entry["l"]
@@ -196,6 +197,12 @@ def expected_devices(sizes):
         "XML": mos(model_of(prbias["leak"]["device"]), ["VPR", "VSS", "VPR", "VSS"], "prbias.leak",
                    int(prbias["leak"]["m"])),
     }
+    cells["lna_psbias"] = {
+        "XMR": mos(model_of(prbias["sense_replica"]["device"]), ["VPS", "VPS", "VCM", "VCM"], "prbias.sense_replica",
+                   int(prbias["sense_replica"]["m"])),
+        "XML": mos(model_of(prbias["sense_leak"]["device"]), ["VPS", "VSS", "VPS", "VSS"], "prbias.sense_leak",
+                   int(prbias["sense_leak"]["m"])),
+    }
 
     bias = sizes["bias"]
     replica = bias["ncascode_replica"]
@@ -218,6 +225,7 @@ def expected_devices(sizes):
     for i in range(1, len(nodes)):
         lna_bias[f"XPR{i}"] = instance("lna_pstack", [nodes[i], "VBPC", nodes[i - 1], "VDD"])
     lna_bias["XPRB"] = instance("lna_prbias", ["VDD", "VSS", "VCM", "VPR"])
+    lna_bias["XPSB"] = instance("lna_psbias", ["VDD", "VSS", "VCM", "VPS"])
     cells["lna_bias"] = lna_bias
 
     ncascode = model_of(sizes["ota"]["ncascode"]["device"])
@@ -243,7 +251,7 @@ def expected_devices(sizes):
         # top plates on the sense node, bottom plates and their parasitics on the outputs
         "XCSP": cap("CMS", "OUTP", sense),
         "XCSN": cap("CMS", "OUTN", sense),
-        "XSENSE": instance("lna_pseudores", ["OUTP", "CMS", "OUTN", "CMS", "VPR", "VCM", "VSS"]),
+        "XSENSE": instance("lna_pseudores", ["OUTP", "CMS", "OUTN", "CMS", "VPS", "VCM", "VSS"]),
         "XCT": instance("lna_pstack", ["T", "VBP", "VDD", "VDD"], values["cmfb.tail_m"]),
         "XMA": mos(pair, ["DA", "CMS", "T", "T"], "cmfb.pair", values["cmfb.pair.m"]),
         "XMB": mos(pair, ["CMC", "VCM", "T", "T"], "cmfb.pair", values["cmfb.pair.m"]),
@@ -253,10 +261,10 @@ def expected_devices(sizes):
 
     cells["lna"] = {
         "XVCM": instance("lna_vcm", ["VDD", "VSS", "VCM"]),
-        "XBIAS": instance("lna_bias", ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR"]),
+        "XBIAS": instance("lna_bias", ["VDD", "VSS", "IREF", "VCM", "VBP", "VBPC", "VBNC", "VPR", "VPS"]),
         "XOTA": instance("lna_ota", ["VDD", "VSS", "GP", "GN", "OUTP", "OUTN", "VBP", "VBPC", "IREF",
                                      "VBNC", "CMC"]),
-        "XCMFB": instance("lna_cmfb", ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPR"]),
+        "XCMFB": instance("lna_cmfb", ["VDD", "VSS", "OUTP", "OUTN", "VCM", "CMC", "VBP", "VPS"]),
         "XCAP": instance("lna_cap_array", ["INP", "INN", "GP", "GN", "OUTP", "OUTN", "VSS"]),
         "XFB": instance("lna_pseudores", ["GP", "OUTN", "GN", "OUTP", "VPR", "VCM", "VSS"]),
         "XIN": instance("lna_input_res", ["INP", "VSS", "INN", "VSS", "VSS"]),

@@ -23,7 +23,7 @@ AMPLIFIER_BLOCKS = {
     "bias": {"iref_na": float, "ncascode_replica": DEVICE, "sink_replica_units": int,
              "pcascode_units": int},
     "vcm": {"device": str, "w": float, "l": float},
-    "prbias": {"replica": DEVICE, "leak": DEVICE},
+    "prbias": {"replica": DEVICE, "leak": DEVICE, "sense_replica": DEVICE, "sense_leak": DEVICE},
 }
 
 BLOCKS = {**FIRST_BLOCKS, **AMPLIFIER_BLOCKS}

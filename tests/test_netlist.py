@@ -317,7 +317,7 @@ def test_other_element_count_changes_the_expected_devices(nominal, netlisted):
 def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
     assert netlist.check(amplifier, amplifier_netlisted) == {
         "lna_input_pair": 2, "lna_cap_array": 4, "lna_pseudores": 4, "lna_input_res": 8,
-        "lna_nstack": 8, "lna_pstack": 4, "lna_vcm": 5, "lna_prbias": 2, "lna_bias": 14, "lna_ota": 12,
+        "lna_nstack": 8, "lna_pstack": 4, "lna_vcm": 5, "lna_prbias": 2, "lna_psbias": 2, "lna_bias": 15, "lna_ota": 12,
         "lna_cmfb": 8, "lna": 7, "lna_open": 7}
 
     top = amplifier_netlisted / "lna.spice"
@@ -345,7 +345,17 @@ def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
     assert line.endswith("mult=4 m=4")
     line = device_line(generator, "XML")
     assert line.startswith("XML VPR VSS VPR VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ")
-    assert line.endswith("mult=4 m=4")
+    assert line.endswith("mult=3 m=3")
+
+    # the sense stacks' generator, one replica against eight leak nfets
+    generator = amplifier_netlisted / "lna_psbias.spice"
+    assert re.search(r"^\.subckt lna_psbias VDD VSS VCM VPS$", generator.read_text(), re.MULTILINE)
+    line = device_line(generator, "XMR")
+    assert line.startswith("XMR VPS VPS VCM VCM sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ")
+    assert line.endswith("mult=1 m=1")
+    line = device_line(generator, "XML")
+    assert line.startswith("XML VPS VSS VPS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ")
+    assert line.endswith("mult=8 m=8")
 
     bias = amplifier_netlisted / "lna_bias.spice"
     assert [device_line(bias, f"XSR{i}") for i in (1, 2, 3)] == [
@@ -355,7 +365,7 @@ def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
 
     values = (amplifier_netlisted.parent / "sizes.tcl").read_text()
     for line in ("ota.tail_m 12", "nunit.L 16", "cmfb.pair.W 4.5", "prbias.replica.L 4", "prbias.replica.m 4",
-                 "prbias.leak.W 0.42", "prbias.leak.m 4"):
+                 "prbias.leak.W 0.42", "prbias.leak.m 3", "prbias.sense_leak.m 8", "prbias.sense_replica.m 1"):
         assert f"  {line}\n" in values
 
 
@@ -409,8 +419,9 @@ def test_lna_netlist_holds_every_cell_once(amplifier_netlisted, top):
     ("lna_cmfb", "sky130_fd_pr__pfet_01v8 L=0.5 W=4.5", "sky130_fd_pr__nfet_01v8 L=0.5 W=4.5",
      "lna_cmfb: XMA is a sky130_fd_pr__nfet_01v8, not a sky130_fd_pr__pfet_01v8"),
     # the VPR generator: a wrong count, length or device, and swapped nets
-    ("lna_prbias", "mult=4 m=4\n.ends", "mult=4 m=3\n.ends", "lna_prbias: XML m=3, the sizes give 4"),
-    ("lna", "mult=4 m=4\n.ends", "mult=4 m=3\n.ends", "lna: lna_prbias: XML m=3, the sizes give 4"),
+    ("lna_prbias", "mult=3 m=3\n.ends", "mult=3 m=2\n.ends", "lna_prbias: XML m=2, the sizes give 3"),
+    ("lna", "mult=3 m=3\n.ends", "mult=3 m=2\n.ends", "lna: lna_prbias: XML m=2, the sizes give 3"),
+    ("lna_psbias", "mult=8 m=8\n.ends", "mult=8 m=4\n.ends", "lna_psbias: XML m=4, the sizes give 8"),
     ("lna_prbias", "XML VPR VSS VPR VSS sky130_fd_pr__nfet_01v8 L=4", "XML VPR VSS VPR VSS sky130_fd_pr__nfet_01v8 L=2",
      "lna_prbias: XML L=2 um, the sizes give 4 um"),
     ("lna_prbias", "XML VPR VSS VPR VSS", "XML VSS VPR VSS VPR",
@@ -534,7 +545,7 @@ def test_guard_follows_the_prbias_sizes(amplifier, amplifier_netlisted):
         netlist.check(changed, amplifier_netlisted)
     report = str(failure.value)
     for prefix in ("lna_prbias: ", "lna_bias: lna_prbias: ", "lna: lna_prbias: "):
-        assert prefix + "XML m=4, the sizes give 2" in report
+        assert prefix + "XML m=3, the sizes give 2" in report
         assert prefix + "XMR L=4 um, the sizes give 8 um" in report
     assert "lna_ota" not in report
     assert "XML L=" not in report and "XMR m=" not in report

@@ -136,7 +136,9 @@ def test_amplifier_sizes_load(amplifier, nominal):
     assert amplifier["nunit"]["series"] == 8
     assert amplifier["ota"]["ncascode"] == {"device": "nfet_01v8", "w": 4.0, "l": 0.5, "m": 1}
     assert amplifier["prbias"] == {"replica": {"device": "pfet_01v8", "w": 0.42, "l": 4.0, "m": 4},
-                                   "leak": {"device": "nfet_01v8", "w": 0.42, "l": 4.0, "m": 4}}
+                                   "leak": {"device": "nfet_01v8", "w": 0.42, "l": 4.0, "m": 3},
+                                   "sense_replica": {"device": "pfet_01v8", "w": 0.42, "l": 4.0, "m": 1},
+                                   "sense_leak": {"device": "nfet_01v8", "w": 0.42, "l": 4.0, "m": 8}}
     assert not sizes.has_amplifier(nominal)
     assert sizes.has_amplifier(amplifier)
 

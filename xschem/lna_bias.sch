@@ -47,6 +47,10 @@ N 1300 -280 1300 -300 {lab=VDD}
 N 1300 -120 1300 -100 {lab=VSS}
 N 1180 -200 1140 -200 {lab=VCM}
 N 1420 -200 1460 -200 {lab=VPR}
+N 1300 -20 1300 -40 {lab=VDD}
+N 1300 140 1300 160 {lab=VSS}
+N 1180 60 1140 60 {lab=VCM}
+N 1420 60 1460 60 {lab=VPS}
 C {lna_nstack.sym} 0 -120 0 0 {name=XIR1 m=1}
 C {lna_nstack.sym} 0 0 0 0 {name=XIR2 m=1}
 C {lna_pstack.sym} 320 -600 0 0 {name=XBP m=1}
@@ -72,6 +76,7 @@ C {lna_nstack.sym} 960 -120 0 0 {name=XNC1 m=1}
 C {lna_nstack.sym} 960 0 0 0 {name=XNC2 m=1}
 C {lna_pstack.sym} 960 -600 0 0 {name=XPR1 m=1}
 C {lna_prbias.sym} 1300 -200 0 0 {name=XPRB}
+C {lna_psbias.sym} 1300 60 0 0 {name=XPSB}
 C {lab_pin.sym} 20 -220 0 0 {name=l1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -80 0 0 {name=l2 sig_type=std_logic lab=M1}
 C {lab_pin.sym} 20 60 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -127,6 +132,10 @@ C {lab_pin.sym} 1300 -300 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 -100 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 -200 0 0 {name=l49 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1460 -200 0 1 {name=l50 sig_type=std_logic lab=VPR}
+C {lab_pin.sym} 1300 -40 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 160 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 60 0 0 {name=l53 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1460 60 0 1 {name=l54 sig_type=std_logic lab=VPS}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -620 0 0 {name=p3 lab=IREF}
@@ -135,3 +144,4 @@ C {opin.sym} -400 -540 0 0 {name=p5 lab=VBP}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=VBPC}
 C {opin.sym} -400 -460 0 0 {name=p7 lab=VBNC}
 C {opin.sym} -400 -420 0 0 {name=p8 lab=VPR}
+C {opin.sym} -400 -380 0 0 {name=p9 lab=VPS}

@@ -14,7 +14,7 @@ N -440 -40 -480 -40 {lab=OUTP}
 N -440 0 -480 0 {lab=OUTN}
 N -200 -40 -160 -40 {lab=CMS}
 N -200 0 -160 0 {lab=CMS}
-N -360 -100 -360 -120 {lab=VPR}
+N -360 -100 -360 -120 {lab=VPS}
 N -280 -100 -280 -120 {lab=VCM}
 N -320 60 -320 80 {lab=VSS}
 N 220 -340 220 -360 {lab=VDD}
@@ -93,7 +93,7 @@ C {lab_pin.sym} -480 -40 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -480 0 0 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -160 -40 0 1 {name=l7 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} -160 0 0 1 {name=l8 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} -360 -120 0 0 {name=l9 sig_type=std_logic lab=VPR}
+C {lab_pin.sym} -360 -120 0 0 {name=l9 sig_type=std_logic lab=VPS}
 C {lab_pin.sym} -280 -120 0 0 {name=l10 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -320 80 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -360 0 0 {name=l12 sig_type=std_logic lab=VDD}
@@ -119,4 +119,4 @@ C {ipin.sym} -760 -200 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -760 -160 0 0 {name=p5 lab=VCM}
 C {opin.sym} -740 -120 0 0 {name=p6 lab=CMC}
 C {ipin.sym} -760 -80 0 0 {name=p7 lab=VBP}
-C {ipin.sym} -760 -40 0 0 {name=p8 lab=VPR}
+C {ipin.sym} -760 -40 0 0 {name=p8 lab=VPS}

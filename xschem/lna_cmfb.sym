@@ -26,7 +26,7 @@ B 5 -142.5 -2.5 -137.5 2.5 {name=OUTN dir=in}
 B 5 -142.5 37.5 -137.5 42.5 {name=VCM dir=in}
 B 5 137.5 -2.5 142.5 2.5 {name=CMC dir=out}
 B 5 -62.5 97.5 -57.5 102.5 {name=VBP dir=in}
-B 5 57.5 97.5 62.5 102.5 {name=VPR dir=in}
+B 5 57.5 97.5 62.5 102.5 {name=VPS dir=in}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} 125 -100 0 0 0.2 0.2 {}
 T {OUTP} -115 -44 0 0 0.2 0.2 {}
@@ -36,4 +36,4 @@ T {CMC} 115 -4 0 1 0.2 0.2 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}
 T {VBP} -55 64 0 0 0.2 0.2 {}
 T {VSS} 5 64 0 0 0.2 0.2 {}
-T {VPR} 65 64 0 0 0.2 0.2 {}
+T {VPS} 65 64 0 0 0.2 0.2 {}

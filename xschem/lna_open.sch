@@ -43,7 +43,7 @@ N 1020 40 1060 40 {lab=CMC}
 N 880 -60 880 -80 {lab=VDD}
 N 880 140 880 160 {lab=VSS}
 N 820 140 820 160 {lab=VBP}
-N 940 140 940 160 {lab=VPR}
+N 940 140 940 160 {lab=VPS}
 N -520 340 -520 320 {lab=VDD}
 N -520 500 -520 520 {lab=VSS}
 N -420 420 -380 420 {lab=VCM}
@@ -53,6 +53,7 @@ N 0 360 40 360 {lab=VBP}
 N 0 400 40 400 {lab=VBPC}
 N 0 440 40 440 {lab=VBNC}
 N 0 480 40 480 {lab=VPR}
+N 0 500 40 500 {lab=VPS}
 N -120 300 -120 280 {lab=VDD}
 N -120 540 -120 560 {lab=VSS}
 C {lna_input_res.sym} -640 40 0 0 {name=XIN}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 1060 40 0 1 {name=l34 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 880 -80 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 160 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 160 0 0 {name=l37 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 940 160 0 0 {name=l38 sig_type=std_logic lab=VPR}
+C {lab_pin.sym} 940 160 0 0 {name=l38 sig_type=std_logic lab=VPS}
 C {lab_pin.sym} -520 320 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -520 520 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 420 0 1 {name=l41 sig_type=std_logic lab=VCM}
@@ -109,6 +110,7 @@ C {lab_pin.sym} 40 360 0 1 {name=l44 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 40 400 0 1 {name=l45 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 40 440 0 1 {name=l46 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 40 480 0 1 {name=l47 sig_type=std_logic lab=VPR}
+C {lab_pin.sym} 40 500 0 1 {name=l50 sig_type=std_logic lab=VPS}
 C {lab_pin.sym} -120 280 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 560 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {iopin.sym} -940 -300 0 0 {name=p1 lab=VDD}

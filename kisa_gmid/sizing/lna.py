@@ -43,6 +43,15 @@ ELEMENT = {"device": "pfet_01v8", "w": 0.42, "l": 4.0}
 FEEDBACK_ELEMENTS = 2
 INPUT_ELEMENTS = 4
 GENERATOR_UNITS = 4
+# The generators' replicas and leaking nfet drains, as drawn. Three drains to
+# four replicas hold the feedback stacks weak enough that their exponential
+# channels stay under a twentieth of the current of Cf at 100 C (DR-20). The
+# sense stacks carry no signal of their own and take eight drains to one
+# replica, so that CMS can sit tens of millivolts under VCM (DR-21) while the
+# generator loads the divider with eight drains only.
+GENERATOR_LEAK_UNITS = 3
+SENSE_REPLICA_UNITS = 1
+SENSE_LEAK_UNITS = 8
 # the DC transfer from OTA output to input at which the generator holds the
 # feedback stacks; the study's gate-biased paths are read at this transfer
 FEEDBACK_TRANSFER = 0.25
@@ -478,7 +487,10 @@ def sizes(design):
                  "sink_replica_units": design.sink_replica_units, "pcascode_units": design.pcascode_units},
         "vcm": {"device": "pfet_01v8", "w": design.divider["w"], "l": design.divider["l"]},
         "prbias": {"replica": dict(ELEMENT, m=GENERATOR_UNITS),
-                   "leak": {"device": "nfet_01v8", "w": ELEMENT["w"], "l": ELEMENT["l"], "m": GENERATOR_UNITS}},
+                   "leak": {"device": "nfet_01v8", "w": ELEMENT["w"], "l": ELEMENT["l"], "m": GENERATOR_LEAK_UNITS},
+                   "sense_replica": dict(ELEMENT, m=SENSE_REPLICA_UNITS),
+                   "sense_leak": {"device": "nfet_01v8", "w": ELEMENT["w"], "l": ELEMENT["l"],
+                                  "m": SENSE_LEAK_UNITS}},
     }
 
 
