@@ -412,7 +412,8 @@ def test_the_outputs_split_by_the_offset_over_the_dc_transfer_of_the_stacks(offs
     """GP follows OUTN through the stack, loaded by its own junction to the well on VCM."""
     g1, g2, gbd1, gbd2, gbs1 = (echoed(offset_run, name) for name, _ in ELEMENT_PARAMETERS[:-1])
     transfer = g1 * g2 / ((g1 + gbs1) * (g1 + g2 + gbd1 + gbd2) - g1 ** 2)
-    assert 0.2 < transfer < 0.35
+    # the pseudo-resistor study asks at least 0.1 of the chosen feedback path (DR-19)
+    assert 0.1 < transfer < 0.35
     expected = -figure(offset_run, "offset_mv") / transfer
     assert figure(offset_run, "vout_dm_mv") == pytest.approx(expected, rel=0.05)
 

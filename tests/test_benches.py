@@ -597,8 +597,6 @@ def test_the_junction_injectors_at_100_c_give_the_floor_by_hand(hot_noise_run):
     assert bench == pytest.approx(hand_floor(held, HOT["temp"]), rel=0.20)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at 100 C the feedback channels add about 165 uVrms beside "
-                   "the 219 uVrms junction floor, so the bench total is about 1.3 times the floor by hand")
 def test_the_noise_figure_at_100_c_is_the_junction_floor_by_hand(hot_noise_run):
     log, _ = hot_noise_run
     floor = hand_floor(held_conductances(log), HOT["temp"])
