@@ -122,7 +122,8 @@ DR bench
 benches/dr.py is a command that writes its own decks from the header and the netlist that the sign-off gives it.
 It runs benches/noise.sp as it stands and integrates its input-referred density over 5 Hz to 200 Hz with the noise bench's own script.
 It then runs benches/dr_staircase.sp, a 100 Hz tone whose amplitude steps by 1.6 at zero crossings, eleven steps of four periods from 3 mV to 0.33 V peak at VIN, and reads THD at each step from its last two periods.
-The THD bench's deck then finds the steady state at three quarters of the output at the first staircase's 1% point, and a second staircase of seven steps round that point starts from it.
+The THD bench's deck then finds the steady state at three quarters of the output at the first staircase's 1% point, and a second staircase of seven steps of seven periods round that point starts from it.
+A step whose record leaks more than 1e-3 of its fundamental between the harmonic bins is not settled, and one next to the 1% point fails the run.
 The 1% point is the first step at or over 1%, interpolated on log-log axes with the step below it.
 dr_db is 20 log10 of the VIN rms at that point over the integrated noise.
 The bench fails when no step reaches 1%, when the first is already over it, or when the steady state is not reached.
@@ -140,7 +141,7 @@ signoff/lna.toml holds the row at ss_cold and ff_hot with a limit of 1 s, three 
 Figures
 -------
 
-These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit ff2502d, on the schematic sized by design/lna.sizes.json.
+These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 93e097d, on the schematic sized by design/lna.sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +156,21 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
    * - iq_na
      - 36.45
      - 36.32
-     - 36.27
+     - 36.28
      - 36.45
-     - 36.53
+     - 36.54
    * - vn_uvrms
-     - 11.94
-     - 9.27
-     - 288.0
-     - 9.33
-     - 295.5
+     - 11.58
+     - 9.26
+     - 259.8
+     - 9.31
+     - 261.3
    * - loop pm_deg
      - 87.9
      - 87.5
-     - 88.0
+     - 89.0
      - 87.9
-     - 88.2
+     - 89.4
    * - ota_ugbw_khz
      - 38.7
      - 39.6
@@ -177,44 +178,44 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
      - 40.6
      - 33.3
    * - cmloop pm_deg
-     - 60.2
+     - 60.3
      - 59.3
-     - 64.1
+     - 63.9
      - 61.8
-     - 63.8
+     - 63.2
    * - psrr_db
-     - 124.5
-     - 154.4
-     - 91.7
-     - 137.7
-     - 189.0
+     - 157.8
+     - 149.7
+     - 92.2
+     - 134.9
+     - 183.8
    * - hp_corner_hz
-     - 0.033
-     - 0.00074
-     - 35.7
-     - 0.0012
-     - 45.7
+     - 0.014
+     - 0.00040
+     - 12.6
+     - 0.00048
+     - 14.0
    * - thd_pct
+     - 0.0039
      - 0.0035
-     - 0.0036
-     - 1.82
-     - 0.0033
-     - 2.25
+     - 0.41
+     - 0.0035
+     - 0.42
    * - dr_db
-     - 74.7
-     - 76.3
-     - 30.8
+     - 74.4
+     - 76.4
+     - 45.6
      - 76.6
-     - 29.1
+     - 45.8
    * - flicker_corner_hz
      - 49.2
-     - 58.7
-     - 36.0
+     - 58.6
+     - 36.3
      - 56.7
-     - 34.3
+     - 34.7
    * - settle_ms
      -
-     - 150521
+     - 13256
      -
      -
      - 3.0
@@ -228,28 +229,35 @@ Over 30 mismatch samples at tt, from the same run:
    * - Row
      - Samples
    * - iq_mc
-     - 34.81 nA to 38.14 nA
+     - 34.80 nA to 38.15 nA
    * - noise_mc
-     - 11.56 µVrms to 16.62 µVrms, 23 over 12 µVrms
+     - 11.53 µVrms to 12.38 µVrms, 1 over 12 µVrms
    * - pm_mc
-     - 87.8° to 118.4°
+     - 87.7° to 88.1°
    * - cm_pm_mc
-     - 58.1° to 98.2°
+     - 57.2° to 70.6°
    * - psrr_mc
-     - 38.9 dB to 116.8 dB, 7 under 50 dB
+     - 81.5 dB to 116.9 dB
    * - thd_mc
-     - 0.0005% to 0.0089% in 21 samples, no figure in 9
+     - 0.0027% to 0.0091%
    * - dr_mc
-     - 73.7 dB to 74.8 dB in 19 samples, 46.4 dB to 47.8 dB in 3, no figure in 8
+     - 73.7 dB to 74.7 dB in 29 samples, no figure in sample 11
    * - offset
-     - 3σ about the mean from −3.63 mV to 2.66 mV
+     - 3σ about the mean from −4.20 mV to 2.85 mV
    * - cmrr
-     - 67.5 dB to 87.4 dB
+     - 63.5 dB to 111.1 dB
 
-The seven samples under 50 dB of PSRR are those whose output common mode collapses to 0.14 V to 0.41 V at the op bench (DR-21), and the same seven read 96.9° to 118.4° of differential loop margin and 73.8° to 98.2° of common-mode margin, against at most 90.7° and 70.2° in the others.
-The thd bench finds no steady state in seven of them and in two more, and the dr bench gives no figure in eight samples and under 47.8 dB in three.
+In sample 11 the CMFB asks CMS to sit 26 mV under VCM, and the THD bench's steady-state loop inside the dr bench does not converge at three quarters of its 1% output.
 The kit draws the threshold mismatch of a device from its own area and its mult parameter, so a unit instance with m=6 mismatches as one device copied six times, and the schematic's sinks and tail mismatch by √6 and √12 more than six and twelve drawn units would.
 
+Run times
+---------
+
+``signoff run signoff/lna.toml --only spec`` at commit 93e097d took 215 s on eight cores, shared with a pytest run, and 23.5 min of processor time for all benches at five corners and 30 samples.
+In the CI run of commit ff2502d, held to two cores, the spec group took 1041 s and the whole sign-off 1097 s.
+In the eight-core run the median run of one bench at one corner or sample took 0.7 s to 2 s for op, offset, loop, cmloop, ac and noise, 4.8 s for thd (16.7 s at most) and 31.8 s for dr (49.9 s at most), and the two power-up runs 7.2 s and 9.0 s, from the files' times in each run's folder.
+A signoff run starts ngspice on the header's model files rather than the combined library, so each run loads faster than a standalone deck.
+
 A run of benches/noise.sp at tt, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.43 and channel injectors 4.32.
-At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms, and the feedback channels add about 165 µVrms.
-The bench total is therefore about 1.3 times the floor by hand, so the plan's comparison of the 100 °C figure with the floor within 20% does not hold, and tests/test_benches.py keeps that case as a listed miss.
+At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms.
+With the feedback generator of three drains the bench total is about 1.2 times that floor, inside the plan's 20%, where the first generator of four drains gave 1.3 times.

@@ -334,8 +334,9 @@ Attempts
      - 290.9 µVrms on the schematic (``signoff run signoff/lna.toml --only spec``), of which the four junction injectors give about 222 µVrms, the floor by hand within 2%, and the feedback channels about 165 µVrms.
        ss_hot gives 287.2 µVrms.
        After the CMFB's change to one steered unit the same run gives 295.5 µVrms at ff_hot and 288.0 µVrms at ss_hot, and the dr bench 29.1 dB and 30.8 dB.
+       With the separate gate biases of DR-20 and DR-21 it gives 261.3 µVrms and 259.8 µVrms, about 1.2 times the floor by hand, and the dr bench 45.8 dB and 45.6 dB.
    * - 3
-     - The gain traded for input range, in copies of the netlist run through the dr bench's method with a first staircase up to 0.84 V peak.
+     - The gain traded for input range, in copies of the netlist of sizes commit f0f1bc2, before the separate gate biases, run through the dr bench's method with a first staircase up to 0.84 V peak (document "DR bench, long form and the gain traded for input range").
        Halving Cin leaves the 1% point at the same output swing and raises the noise of the OTA inputs referred through Cseries, so the dynamic range moves by 0.1 dB.
        Raising Cf lowers the gain and the stacks' current against that of Cf, which moves the 1% point up.
      - dr_db at ff_hot of 29.1 dB at a gain of 8, 41.0 dB with Cf of 2 units (gain 4), 58.0 dB with 4 units (gain 2) and 64.8 dB with 8 units (gain 1).
@@ -381,7 +382,8 @@ Benches of step 3
 -----------------
 
 The loop, cmloop, ac, offset, thd, dr and power-up benches measure every remaining row on the schematic.
-The figures below come from ``signoff run signoff/lna.toml --only spec`` at commit ff2502d unless an entry names another run, and the document "LNA benches" holds them all.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` at commit 93e097d unless an entry names another run, and the document "LNA benches" holds them all.
+Two changes of the design followed from these benches, one steered sink unit per side for the CM loop and separate gate biases for the feedback and the sense stacks, and the entries give the figures before and after.
 
 .. list-table::
    :header-rows: 1
@@ -392,26 +394,19 @@ The figures below come from ``signoff run signoff/lna.toml --only spec`` at comm
    * - DR-5
      - The first schematic steered two of seven sink units per side with no compensation, and the cmloop bench measured 33.8° to 37.5° at the five corners, because the pole of the CMC node near 3.5 kHz lay under the crossing near 4 kHz.
        The sizing now models the loop and steers the most units that leave it 60° by hand, which is one.
-       The cmloop bench measures 59.3° to 64.1° at the corners and 58.1° to 98.2° over 30 samples, so cm_pm and cm_pm_mc are met on the schematic.
+       The cmloop bench measures 59.3° to 63.9° at the corners and 57.2° to 70.6° over 30 samples, so cm_pm and cm_pm_mc are met on the schematic.
    * - DR-12
      - The thd bench finds the steady state inside its own deck, by Newton passes on the mean current into every slow node, and the dr bench takes the same state near its 1% point.
-       At ss_hot and ff_hot, where the slow nodes settle within 0.5 s, the long form agrees with the short form within 0.013 mV on the stack nodes, 0.08 mV on the output common mode and 0.0002 percentage points of THD (document "THD bench, short and long forms").
-       Under the full tone the sense stacks rectify the swing and the output common mode settles about 150 mV under VCM at every corner, which is UT ln I0(0.2 V / UT) by hand.
+       The document "THD bench, short and long forms" compares it with a long transient from the operating point at ss_hot and ff_hot, where the slow nodes settle within a second.
+       Under the full tone the stacks rectify the swing, and the output common mode settles 150 mV to 154 mV under VCM at tt and the cold corners, which is UT ln I0(0.2 V / UT) by hand.
    * - DR-15
-     - With the wells on VCM, THD at 0.8 Vpp is 1.82% at ss_hot and 2.25% at ff_hot, against 4.07% with the wells on the outputs in the review.
-       The cause is DR-20 and not the wells.
+     - With the wells on VCM, THD at 0.8 Vpp is 0.41% at ss_hot and 0.42% at ff_hot, against 4.07% with the wells on the outputs in the review, and the thd row is met at every corner.
+       The first schematic, with one gate bias for both kinds of stack, gave 1.82% and 2.25% (DR-20).
    * - DR-16
      - The power-up bench starts the bias cell from 0 V at every corner.
        Every branch hangs from IREF through mirrors into diode loads, so no branch can rest at zero current while IREF flows, and VBNC and VBPC reach their operating points within 10 ms.
-   * - DR-20
-     - At ss_hot and ff_hot the feedback stacks carry 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current divided by the impedance of Cf predicts the output's third harmonic within 0.6% of the bench.
-       The thd row is unmet there, and the 1% point of the dr bench falls to 0.21 Vpp and 0.17 Vpp.
-       At tt and the cold corners the stacks' share is far smaller, and THD is 0.0033% to 0.0036%.
-       A VPR generator with two leaking nfet drains in place of four lowers the stacks' gate drive, and in a copy of the netlist it gave 0.34% at ff_hot, 0.0035% at tt and 11.19 µVrms of noise at tt.
-       The CMFB sense stacks share VPR, though, so the same copy collapsed the output common mode in 7 of the first 12 mismatch runs (DR-21), and its operating point did not converge at ss_cold.
-       Separate gate biases for the feedback and the sense stacks are the next step.
 
-The benches also found three more faults.
+The benches also found these faults.
 
 .. list-table::
    :header-rows: 1
@@ -424,22 +419,33 @@ The benches also found three more faults.
      - Covered by
      - Step
      - Open row
-   * - DR-21
-     - The CMFB cannot pull CMS more than about 7 mV under VCM.
-       Below VCM the gate-biased sense elements conduct exponentially less, while the junctions of CMS still leak toward the wells on VCM, so the sense stacks' DC transfer from the outputs collapses.
-       The mismatch of the folding sinks, the tail and the error pair asks for CMS from 9.3 mV under to 40.2 mV over VCM, in 30 runs of the op bench with the kit's mismatch section and seeds 1 to 30, of which 9 ran the output common mode far under VCM.
-       In the sign-off's 30 samples, 7 run it to 0.14 V to 0.41 V.
-       Those samples give 38.9 dB to 48.9 dB of PSRR, the thd bench finds no steady state in them, and the dr bench gives 46.4 dB to 47.8 dB or none.
+   * - DR-20
+     - The gate-biased feedback stacks rectify the output swing and conduct exponentially at its peaks.
+       With one VPR generator of four replicas and four leaking drains, at ss_hot and ff_hot they carried 10.7% and 13.4% of the signal current of Cf at 100 Hz, and their current over the impedance of Cf predicted the output's third harmonic within 0.6%.
+       THD was 1.82% and 2.25%, and the dr bench's 1% point fell to 0.21 Vpp and 0.17 Vpp.
      - high
-     - None yet.
-       An error pair whose CMS device is twice the VCM device sets CMS about 23 mV over VCM, where the sense stacks conduct.
-       In a copy of the netlist it left none of the 30 runs above collapsed, with CMS from 8.4 mV to 66.2 mV over VCM, and kept the common-mode margin at 59.2° to 72.6°.
-       It also lifts the output common mode to 44 mV to 65 mV over VCM at the corners, and with it the feedback stacks' conduction at the output peaks, so THD rose from 2.25% to 6.93% at ff_hot and to 6.60% at ss_hot, while tt gave 0.0009%.
-       A larger gate drive for the sense stacks would widen the range by UT ln of the conductance ratio, but at 100 °C the stacks would then draw nanoamperes from the outputs at the peaks of the swing.
-       A larger steered share widens it too but lowers the common-mode margin.
+     - The VPR generator has three leaking drains to four replicas, which lowers the stacks' gate drive at every corner, and the sense stacks have a generator of their own (DR-21).
+       THD is now 0.41% and 0.42% at the hot corners and under 0.004% elsewhere, the noise is 11.58 µVrms at tt and 260 µVrms to 261 µVrms hot, and the 1% point lies at 1.07 Vpp to 1.11 Vpp hot.
+       The feedback stacks' DC transfer at tt fell from about 0.28 to 0.16 by the offset bench's hand figure, over the 0.1 that the study asks (DR-19).
+       Two drains, tried first in a copy with one generator for both stacks, gave 0.34% at ff_hot, but the operating point at ss_cold did not converge.
+     - The thd row at every corner.
+     - 3 (benches)
+     - none on the schematic
+   * - DR-21
+     - The CMFB could not pull CMS more than about 7 mV under VCM.
+       Below VCM the gate-biased sense elements conduct exponentially less, while the junctions of CMS still leak toward the wells on VCM, so the sense stacks' DC transfer from the outputs collapses.
+       The mismatch of the folding sinks, the tail and the error pair asks for CMS from 9.3 mV under to 40.2 mV over VCM, in 30 runs of the op bench with the kit's mismatch section and seeds 1 to 30, and 9 of those runs took the output common mode far under VCM.
+       In the sign-off's 30 samples of the first schematic, 7 ran it to 0.14 V to 0.41 V, with 38.9 dB to 48.9 dB of PSRR, no steady state in the thd bench, and 46.4 dB to 47.8 dB or no figure in the dr bench.
+     - high
+     - The sense stacks take their gates from lna_psbias, a generator of one replica against eight leaking drains, so they conduct more than the feedback stacks and CMS can sit tens of millivolts under VCM.
+       Its eight drains move VCM by 8 mV at ss_hot, where a generator of four replicas and 64 drains moved it by 72 mV.
+       None of the sign-off's 30 samples collapses now, psrr_mc and thd_mc are met, and the dr bench gives a figure in 29 of 30.
+       Two other fixes were tried in copies of the netlist and not kept.
+       An error pair whose CMS device is twice the VCM device set CMS about 23 mV over VCM and left none of the 30 runs collapsed, but it lifted the output common mode to 44 mV to 65 mV over VCM and THD to 6.93% at ff_hot.
+       A larger steered share widens the range too but lowers the common-mode margin.
      - The psrr_mc, thd_mc and dr_mc rows.
      - 3 (benches), 5 (extraction)
-     - lna:spec:psrr_mc, lna:spec:thd_mc, lna:spec:dr_mc
+     - lna:spec:dr_mc
    * - DR-22
      - A capacitor from CMS to VSS, which raised the common-mode margin to 67.2° to 72.8° with one MIM unit, starts empty at power-up like the sense capacitors.
        The CMFB then brings CMS to VCM with the outputs 0.36 V higher, they run to VDD for tens of milliseconds and drag VCM and VPR up, and only the sense stacks can move the charge back, which took about an hour at 0 °C in the power-up bench.
@@ -450,9 +456,10 @@ The benches also found three more faults.
      - 3 (sizing and benches)
      - lna:spec:powerup
    * - DR-23
-     - At power-up the OTA inputs start at 0 V and charge through the feedback stacks, which takes hours at 0 °C, where they still sit at 0.10 V after 1000 s.
-       The CMFB's finite DC gain lets the output common mode follow them by more than 20 mV until 150.5 s at ss_cold.
-       Runs of the same bench at the other corners through the tests' corner substitution settle in 111 s at ff_cold, 3.1 s at tt and 3 ms at the hot corners.
+     - At power-up the OTA inputs start at 0 V and charge through the feedback stacks, which takes hours at 0 °C.
+       The CMFB's finite DC gain lets the output common mode follow them by more than 20 mV until 13.3 s at ss_cold, against the row's 1 s.
+       Runs of the same bench through the tests' corner substitution settle in 10.7 s at ff_cold, 0.31 s at tt and 3.3 ms at ss_hot, and at ff_cold the OTA inputs still sit at 0.09 V after 1000 s.
+       With one generator for both kinds of stack ss_cold took 150.5 s.
      - medium
      - None yet.
        A reset that holds the OTA inputs and CMS at VCM until the bias cell has started would remove it, and the plan has none.

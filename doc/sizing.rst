@@ -32,9 +32,11 @@ Current sources and sinks are built from two kinds of unit, each a series stack 
    * - CMFB
      - MIM sense capacitors and a pseudo-resistor pair onto a sense node CMS, a PMOS error pair against VCM on two source units, and a sink-unit diode that drives the steered sinks.
    * - Bias cell
-     - IREF of 1 nA into two sink units in series, a source-unit diode for VBP, a cascode replica on triode sink units for VBNC, a source-unit diode chain for VBPC, and the VPR generator.
+     - IREF of 1 nA into two sink units in series, a source-unit diode for VBP, a cascode replica on triode sink units for VBNC, a source-unit diode chain for VBPC, and the VPR and VPS generators.
    * - VPR generator
-     - Four diode-connected pseudo-resistor elements from VCM, held against the leakage of four nfet drain diffusions to VSS, so that the feedback channels follow the junctions over temperature.
+     - Four diode-connected pseudo-resistor elements from VCM, held against the leakage of three nfet drain diffusions to VSS, so that the feedback channels follow the junctions over temperature.
+   * - VPS generator
+     - The same with one element against eight drains, for the gates of the CMFB sense stacks, which take a larger drive than the feedback stacks.
    * - VCM divider
      - Five pfet_01v8 diodes, each in its own n-well, tapped at two fifths of VDD.
 
@@ -77,7 +79,8 @@ The cascodes are left out, because their sources see the high impedance of the s
 The noise bench nevertheless finds 2.8 µVrms from them at tt, because the pair's own gds lowers the impedance at the folding node.
 A trial that added a cascode line to the budget, with the table's gds of the sink units, moved the pair from 24 to 16 fingers, which the noise bench measured at 11.97 µVrms at tt against 11.94 µVrms, so the line was not kept.
 The junction floor takes the study's smallest p+ diffusion on each OTA input, referred through Cseries, and the chosen input path on each proof mass, referred through Cs.
-The feedback channels are the study's gate-biased two-element path at the bias where its DC transfer is 0.25, which is where the VPR generator holds it.
+The feedback channels are the study's gate-biased two-element path at the bias where its DC transfer is 0.25, which is where a VPR generator of four drains held it.
+The drawn generator has three drains and holds the stacks at about 0.16 at tt, so this line of the budget is pessimistic.
 That figure includes the path's own junction, which the floor already counts, so the channel line is the difference.
 
 Common-mode loop

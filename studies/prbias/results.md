@@ -133,3 +133,5 @@ Not run:
 - A power-up with VDD and VCM ramping. The one resting state is shown by the forced sweep and by the two starting points, not by a ramp.
 - A leakage of p+ diffusions in an n-well on VPR. That n-well's own diode to the substrate would leak beside them, and by `wells.sp` one element's well carries 0.094 times one p+ diffusion's reverse current at 0 C, 0.13 times at 27 C and 1.24 times at 100 C, so it would not track the diffusions. It was not tried.
 - The kit's own noise of the stacks, and their noise on a bench with the noise-only injectors. All noise figures here are 4kT G.
+
+The LNA now draws this generator with three junction nfets in place of four, which lowers the feedback stacks' gate drive against the THD of DR-20, and gives the CMFB sense stacks a generator of their own with one replica and eight junction nfets (DR-21). The figures above are those of the four-to-four generator.
