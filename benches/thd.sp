@@ -533,6 +533,14 @@ repeat 7
   if largest_step > step_limit
     let steps = steps * step_limit / largest_step
   end
+  * A pass whose currents already hold only rescales the tone. A Newton
+  * step from there moved OUTN by the whole step limit at ss_cold and lost
+  * the steady state.
+  if largest < tolerance
+    if largest_input < tolerance
+      let steps = 0 * steps
+    end
+  end
   let start_gp = start_gp + steps[0]
   let start_gn = start_gn + steps[0]
   let start_fb_p1 = start_fb_p1 + steps[1]

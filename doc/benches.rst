@@ -112,6 +112,7 @@ benches/thd.sp drives the bridge with a 100 Hz tone whose amplitude gives 0.8 Vp
 It starts from the large-signal steady state of the pseudo-resistor nodes (DR-12).
 Every slow node, the OTA inputs, the inner nodes of the feedback and sense stacks, CMS, the outputs and the proof-mass nodes, takes its initial voltage from a parameter, and Newton passes inside one ngspice session move them until the mean current into each over one period is under 1e-3 of the signal current of Cf.
 The mean currents are the elements' own conduction currents, so they carry a sample's mismatch.
+A pass whose currents already hold only rescales the tone to the measured fundamental.
 kisa_gmid.harmonics resamples the record onto 500 points per period, removes a linear drift, and fails on a tone that leaks between the harmonic bins.
 The document "THD bench, short and long forms" holds the method, the long form that reaches the same state by a long transient, and the comparison of the two.
 ``signoff run signoff/lna.toml -D thd=benches/thd_long.sp`` runs the long form in place of the short one.
@@ -241,13 +242,13 @@ Over 30 mismatch samples at tt, from the same run:
    * - thd_mc
      - 0.0027% to 0.0091%
    * - dr_mc
-     - 73.7 dB to 74.7 dB in 29 samples, no figure in sample 11
+     - 73.7 dB to 74.7 dB
    * - offset
      - 3σ about the mean from −4.20 mV to 2.85 mV
    * - cmrr
      - 63.5 dB to 111.1 dB
 
-In sample 11 the CMFB asks CMS to sit 26 mV under VCM, and the THD bench's steady-state loop inside the dr bench does not converge at three quarters of its 1% output.
+In sample 11 the CMFB asks CMS to sit 26 mV under VCM, and the dr bench found its steady state there only once the THD bench's loop stopped taking Newton steps in a pass whose currents already hold.
 The kit draws the threshold mismatch of a device from its own area and its mult parameter, so a unit instance with m=6 mismatches as one device copied six times, and the schematic's sinks and tail mismatch by √6 and √12 more than six and twelve drawn units would.
 
 Run times

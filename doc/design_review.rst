@@ -439,13 +439,13 @@ The benches also found these faults.
      - high
      - The sense stacks take their gates from lna_psbias, a generator of one replica against eight leaking drains, so they conduct more than the feedback stacks and CMS can sit tens of millivolts under VCM.
        Its eight drains move VCM by 8 mV at ss_hot, where a generator of four replicas and 64 drains moved it by 72 mV.
-       None of the sign-off's 30 samples collapses now, psrr_mc and thd_mc are met, and the dr bench gives a figure in 29 of 30.
+       None of the sign-off's 30 samples collapses now, and psrr_mc, thd_mc and dr_mc are met on the schematic.
        Two other fixes were tried in copies of the netlist and not kept.
        An error pair whose CMS device is twice the VCM device set CMS about 23 mV over VCM and left none of the 30 runs collapsed, but it lifted the output common mode to 44 mV to 65 mV over VCM and THD to 6.93% at ff_hot.
        A larger steered share widens the range too but lowers the common-mode margin.
      - The psrr_mc, thd_mc and dr_mc rows.
      - 3 (benches), 5 (extraction)
-     - lna:spec:dr_mc
+     - none on the schematic
    * - DR-22
      - A capacitor from CMS to VSS, which raised the common-mode margin to 67.2° to 72.8° with one MIM unit, starts empty at power-up like the sense capacitors.
        The CMFB then brings CMS to VCM with the outputs 0.36 V higher, they run to VDD for tens of milliseconds and drag VCM and VPR up, and only the sense stacks can move the charge back, which took about an hour at 0 °C in the power-up bench.

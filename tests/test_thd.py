@@ -528,3 +528,19 @@ def test_the_cause_deck_writes_the_output_branch_and_every_saved_vector():
     assert lines.index("write thd_cause.raw") == lines.index(cause.WRITTEN) + 1
     assert lines.index(cause.MEASURED) == next(index for index, line in enumerate(lines)
                                                if line.startswith(f"save {cause.CASCODE}[vds]")) + 1
+
+
+
+def test_a_pass_whose_currents_hold_only_rescales_the_tone(tmp_path):
+    """Mismatch sample 11 with the kit's mismatch section at 0.5578 V peak, where the dr bench asks
+    its steady state: the currents hold after the first pass while the tone is 0.4% short, and a
+    Newton step from there lost the steady state."""
+    text = SHORT.read_text()
+    assert text.count(".param output_peak=0.4 ") == 1
+    text = text.replace(".param output_peak=0.4 ", ".param output_peak=0.557801 ")
+    text = at_corner(text, {"process": "tt_mm", "temp": 27.0}).replace("\n.temp ", "\n.option seed=11\n.temp ", 1)
+    log = spice.run(text, tmp_path, "thd")
+    assert "thd steady settled 1" in log
+    result = subprocess.run([sys.executable, str(POST), str(tmp_path / post.WAVEFORM), str(tmp_path / post.STATE)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
