@@ -142,7 +142,7 @@ signoff/lna.toml holds the row at ss_cold and ff_hot with a limit of 1 s, three 
 Figures
 -------
 
-These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 93e097d, on the schematic sized by design/lna.sizes.json.
+These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 1ecb2ab, on the schematic sized by design/lna.sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +254,11 @@ The kit draws the threshold mismatch of a device from its own area and its mult 
 Run times
 ---------
 
-``signoff run signoff/lna.toml --only spec`` at commit 93e097d took 215 s on eight cores, shared with a pytest run, and 23.5 min of processor time for all benches at five corners and 30 samples.
+``signoff run signoff/lna.toml --only spec`` at commit 1ecb2ab took 207 s on eight cores for all benches at five corners and 30 samples.
 In the CI run of commit ff2502d, held to two cores, the spec group took 1041 s and the whole sign-off 1097 s.
-In the eight-core run the median run of one bench at one corner or sample took 0.7 s to 2 s for op, offset, loop, cmloop, ac and noise, 4.8 s for thd (16.7 s at most) and 31.8 s for dr (49.9 s at most), and the two power-up runs 7.2 s and 9.0 s, from the files' times in each run's folder.
+In the eight-core run the median run of one bench at one corner or sample took 0.6 s to 1.5 s for op, offset, loop, cmloop, ac and noise, 5.2 s for thd (18.5 s at most) and 32.3 s for dr (49.0 s at most), and the two power-up runs 5.0 s and 8.4 s, from the files' times in each run's folder.
 A signoff run starts ngspice on the header's model files rather than the combined library, so each run loads faster than a standalone deck.
 
-A run of benches/noise.sp at tt, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.43 and channel injectors 4.32.
+A run of benches/noise.sp at tt at commit 1ecb2ab, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.31 and channel injectors 3.36.
 At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms.
 With the feedback generator of three drains the bench total is about 1.2 times that floor, inside the plan's 20%, where the first generator of four drains gave 1.3 times.

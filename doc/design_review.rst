@@ -382,7 +382,7 @@ Benches of step 3
 -----------------
 
 The loop, cmloop, ac, offset, thd, dr and power-up benches measure every remaining row on the schematic.
-The figures below come from ``signoff run signoff/lna.toml --only spec`` at commit 93e097d unless an entry names another run, and the document "LNA benches" holds them all.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` at commit 1ecb2ab unless an entry names another run, and the document "LNA benches" holds them all.
 Two changes of the design followed from these benches, one steered sink unit per side for the CM loop and separate gate biases for the feedback and the sense stacks, and the entries give the figures before and after.
 
 .. list-table::
