@@ -313,6 +313,8 @@ Its 4kT G noise over 5 Hz to 200 Hz, referred to VIN as the plan refers it, is 4
 At 373.15 K that is 120.7 µVrms through Cseries = 0.4 pF for an OTA input and 96.5 µVrms through Cs = 0.5 pF for a proof mass.
 The four nodes together give 219 µVrms against the 12 µVrms of the row, before any noise of the OTA.
 To meet the row beside the OTA's 8.5 µVrms, each node would need about 29 TΩ, and by the plan's figures a smallest diffusion falls below that between 27 °C (63 TΩ) and 40 °C (14 TΩ).
+Over a floor of 219 µVrms the dr row's 60 dB asks an input of 0.22 Vrms at 1% THD.
+The output reaches 1% THD at about 1.1 Vpp at 100 °C in the dr bench, 0.39 Vrms, so the row can hold there only at a gain under 1.8, where the OTA's own noise at tt is over the noise row (attempt 3).
 
 Attempts
 ~~~~~~~~
