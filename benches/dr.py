@@ -37,13 +37,14 @@ SPAN = 1.4
 FINE_STEPS = 7
 FINE_PERIODS = 7
 # The steady state of the slow nodes lowers the 1% point at tt and at the
-# cold corners, at tt from 1.55 Vpp to 1.28 Vpp, and the thd bench's
-# steady-state loop does not converge for an output much past that point
-# (1.31 Vpp at ss_cold). The first steady state is therefore taken at this
-# share of the first run's output at 1% THD, and the run around the 1% point
-# is centred between its input amplitude and the first run's estimate. Each
-# further pass takes the steady state between the last one and the output
-# at the 1% point that it gave.
+# cold corners, at tt from 1.36 Vpp from the operating point to 1.29 Vpp by
+# the thd bench. The thd bench's steady-state loop converges at tt and at
+# ss_cold up to 1.60 Vpp, at tt in the last of its seven passes. The first
+# steady state is taken at this share of the first run's output at 1% THD,
+# below the point, and the run around the 1% point is centred between its
+# input amplitude and the first run's estimate. Each further pass takes the
+# steady state between the last one and the output at the 1% point that it
+# gave.
 STEADY_SHARE = 0.75
 # nodes whose only DC paths are pseudo-resistor elements and junctions, by
 # their names in the thd bench's steady-state record

@@ -52,7 +52,7 @@ op
 * The input is coupled through Cin, so the offset is referred to the OTA
 * inputs, where the loop holds the OTA's own offset. The feedback stacks
 * carry DC from each output to its OTA input with a transfer of about
-* 0.27 at tt, so the offset alone splits the outputs by about 3.6 times
+* 0.16 at tt, so the offset alone splits the outputs by about six times
 * itself; the stacks' own mismatch adds to that as far as the outputs'
 * common mode sits from VCM.
 let offset = (v(xlna.gp) - v(xlna.gn)) * 1e3

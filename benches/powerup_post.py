@@ -13,8 +13,8 @@ from kisa_gmid import spice  # noqa: E402
 RAW = "powerup.raw"
 # The sizing report's smallest headroom margin is 33 mV (the NMOS cascode at
 # the low output peak at ss_hot), and the op bench puts the output common
-# mode up to 9.6 mV from VCM at rest: a 20 mV band stays inside that margin
-# and twice as wide as the resting offset.
+# mode at most 3.0 mV from VCM at rest: a 20 mV band stays inside that
+# margin and well wide of the resting offset.
 BAND_V = 0.020
 # A waveform that enters the band late in the run cannot show that it stays
 # there; the settling must leave at least this share of the run in the band.

@@ -102,8 +102,8 @@ Offset bench
 ------------
 
 benches/offset.sp runs one operating point and prints offset_mv, v(GP) − v(GN) in mV, and vout_dm_mv, the differential output in mV.
-The OTA's DC gain of about 7700 against the feedback stacks' DC transfer of about 0.28 holds the OTA's own offset across its gates.
-The outputs then split by the offset over that transfer, about 3.6 times the offset.
+The OTA's DC gain of about 7700 against the feedback stacks' DC transfer of about 0.16 at tt holds the OTA's own offset across its gates.
+The outputs then split by the offset over that transfer, about six times the offset.
 
 THD bench
 ---------
@@ -135,7 +135,7 @@ Power-up bench
 benches/powerup.sp starts every node at 0 V, ramps VDD from 0 V to 1.8 V in 1 ms, and runs for 1000 s with at most 20000 points.
 IREF follows VDD as a PMOS mirror's output would, so it carries no current while VDD is at IREF.
 benches/powerup_post.py prints settle_ms, the last time at which the output common mode enters a band of 20 mV round the final VCM, and fails when the run ends outside the band, when the entry comes in the second half of the run, or when the run stops short.
-The band is twice the CMFB's resting offset of 9.6 mV at ff_hot, and it stays inside the sizing's smallest headroom margin of 33 mV.
+The band stays inside the sizing's smallest headroom margin of 33 mV and well wide of the CMFB's resting offset, at most 3.0 mV at the corners in the op bench.
 It also prints VCM, the output and input common modes and VPR at the end, and the bias voltages at 1 ms, 10 ms and 100 ms.
 signoff/lna.toml holds the row at ss_cold and ff_hot with a limit of 1 s, three times the 0.30 s that the divider alone took to reach 0.70 V at ss and 0 °C in the review.
 

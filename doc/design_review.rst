@@ -338,12 +338,13 @@ Attempts
        After the CMFB's change to one steered unit the same run gives 295.5 µVrms at ff_hot and 288.0 µVrms at ss_hot, and the dr bench 29.1 dB and 30.8 dB.
        With the separate gate biases of DR-20 and DR-21 it gives 261.3 µVrms and 259.8 µVrms, about 1.2 times the floor by hand, and the dr bench 45.8 dB and 45.6 dB.
    * - 3
-     - The gain traded for input range, in copies of the netlist of sizes commit f0f1bc2, before the separate gate biases, run through the dr bench's method with a first staircase up to 0.84 V peak (document "DR bench, long form and the gain traded for input range").
-       Halving Cin leaves the 1% point at the same output swing and raises the noise of the OTA inputs referred through Cseries, so the dynamic range moves by 0.1 dB.
-       Raising Cf lowers the gain and the stacks' current against that of Cf, which moves the 1% point up.
-     - dr_db at ff_hot of 29.1 dB at a gain of 8, 41.0 dB with Cf of 2 units (gain 4), 58.0 dB with 4 units (gain 2) and 64.8 dB with 8 units (gain 1).
-       The noise at VIN stays near 295 µVrms, and at tt it rises to 12.6, 14.1 and 17.1 µVrms, over the 12 µVrms of the row at every gain under 8.
+     - The gain traded for input range, in copies of the final netlist run through the dr bench's method with a first staircase up to 0.84 V peak (document "DR bench, long form and the gain traded for input range").
+       Halving Cin leaves the 1% point at the same output swing and raises the noise of the OTA inputs referred through Cseries, so the dynamic range moves by 0.25 dB.
+       Raising Cf lowers the gain and lets the input grow to the same output swing.
+     - dr_db at ff_hot of 45.8 dB at a gain of 8, 52.4 dB with Cf of 2 units (gain 4), 59.0 dB with 4 units (gain 2) and 65.6 dB with 8 units (gain 1), and 65.6 dB at ss_hot with 8 units.
+       The noise at VIN stays at 261 µVrms, and at tt it rises to 12.3, 13.8 and 16.8 µVrms, over the 12 µVrms of the row at every gain under 8.
        The dr row at the hot corners can be met only at a gain that fails the noise row at tt.
+       Before the separate gate biases, the same copies gave 29.1, 41.0, 58.0 and 64.8 dB at ff_hot.
 
 LNA schematic
 -------------

@@ -95,7 +95,7 @@ The margin by hand is 90° less the phase of those two poles at the crossing.
 More steered units give the CMFB more range and DC gain, and they raise the crossing and lower the CMC pole together.
 
 The first schematic steered two units per side, and the cmloop bench measured 33.8° to 37.5° there, because the CMC pole near 3.5 kHz lay below the crossing near 4 kHz.
-The hand model gives 28.4° at tt for that circuit, and 62.6° at tt for one steered unit, where the bench measures 60.2°.
+The hand model gives 28.4° at tt for that circuit, and 62.6° at tt for one steered unit, where the bench measures 60.3°.
 The sizing asks 60° of its estimate, 5° over the row.
 
 A capacitor from CMS to VSS would have bought more margin, and runs of benches/cmloop.sp gave 67.2° to 72.8° at the five corners with one unit of 50 fF.
