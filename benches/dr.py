@@ -46,13 +46,14 @@ FINE_PERIODS = 7
 # steady state between the last one and the output at the 1% point that it
 # gave.
 STEADY_SHARE = 0.75
-# nodes whose only DC paths are pseudo-resistor elements and junctions, by
-# their names in the thd bench's steady-state record
+# nodes whose only DC paths are pseudo-resistor elements and junctions, and
+# the CM servo's VT, which has no operating point off its rails while they
+# are held, by their names in the thd bench's steady-state record
 SLOW_NODES = {"gp": "xlna.gp", "gn": "xlna.gn", "fb_p1": "xlna.xfb.p1", "fb_n1": "xlna.xfb.n1",
               "outp": "outp", "outn": "outn", "cms": "xlna.xcmfb.cms", "sense_p1": "xlna.xcmfb.xsense.p1",
               "sense_n1": "xlna.xcmfb.xsense.n1", "inp": "inp", "in_p1": "xlna.xin.p1", "in_p2": "xlna.xin.p2",
               "in_p3": "xlna.xin.p3", "inn": "inn", "in_n1": "xlna.xin.n1", "in_n2": "xlna.xin.n2",
-              "in_n3": "xlna.xin.n3"}
+              "in_n3": "xlna.xin.n3", "vt": "xlna.xota.vt"}
 # The noise deck integrates its spectrum by trapezoids and noise_post.py as
 # a power law between points; at the five corners they agree within 0.1%.
 AGREEMENT = 0.01

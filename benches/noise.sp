@@ -143,6 +143,7 @@ x_well_noise_sense_n2 xlna.vcm 0 noise_injector
 
 .nodeset v(xlna.xvcm.t1)={0.2*supply} v(xlna.vcm)={0.4*supply} v(xlna.xvcm.t3)={0.6*supply} v(xlna.xvcm.t4)={0.8*supply}
 .nodeset v(xlna.gp)={0.4*supply} v(xlna.gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
+.nodeset v(xlna.xota.vt)={0.33*supply}
 
 .control
 set num_threads=1

@@ -20,7 +20,9 @@ FLICKER = "1overf"
 THERMAL = ("id", "rd", "rs", "rg", "rbpb", "rbpd", "rbps", "rbdb", "rbsb")
 GROUPS = (
     ("pair", ("onoise.m.xlna.xota.xpair.",)),
-    ("sinks", ("onoise.m.xlna.xota.xsf", "onoise.m.xlna.xota.xsc")),
+    ("sinks", ("onoise.m.xlna.xota.xsf", "onoise.m.xlna.xota.xsc", "onoise.m.xlna.xota.xsv")),
+    ("CM servo", ("onoise.m.xlna.xota.xst", "onoise.m.xlna.xota.xms", "onoise.m.xlna.xota.xsd",
+                  "onoise.m.xlna.xota.xsm")),
     ("cascodes", ("onoise.m.xlna.xota.xmnc", "onoise.m.xlna.xota.xmpc")),
     ("sources", ("onoise.m.xlna.xota.xps", "onoise.m.xlna.xota.xtail.")),
     ("pseudo-resistors, kit", ("onoise.m.xlna.xfb.", "onoise.m.xlna.xin.", "onoise.m.xlna.xcmfb.xsense.")),

@@ -36,6 +36,9 @@ x_well_in_n4 0 0 sky130_fd_pr__model__parasitic__diode_pd2nw area=10.9174 perim=
 
 .nodeset v(xlna.xvcm.t1)={0.2*supply} v(xlna.vcm)={0.4*supply} v(xlna.xvcm.t3)={0.6*supply} v(xlna.xvcm.t4)={0.8*supply}
 .nodeset v(xlna.gp)={0.4*supply} v(xlna.gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
+* The servo integrates on VT; from a start at 0 V the first operating point
+* needs gmin stepping and takes several times as long.
+.nodeset v(xlna.xota.vt)={0.33*supply}
 
 .control
 set num_threads=1
@@ -58,11 +61,13 @@ let bias = (@m.xlna.xbias.xbp.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xlna.xbias.x
 let tail = @m.xlna.xota.xtail.xm1.msky130_fd_pr__pfet_01v8[id] * 1e9
 let sources = (@m.xlna.xota.xpsp.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xlna.xota.xpsn.xm1.msky130_fd_pr__pfet_01v8[id]) * 1e9
 let cmfb = @m.xlna.xcmfb.xct.xm1.msky130_fd_pr__pfet_01v8[id] * 1e9
+let servo = @m.xlna.xota.xst1.xm1.msky130_fd_pr__pfet_01v8[id] * 1e9
 echo "branch_reference_na = $&reference"
 echo "branch_divider_na = $&divider"
 echo "branch_bias_na = $&bias"
 echo "branch_tail_na = $&tail"
 echo "branch_sources_na = $&sources"
 echo "branch_cmfb_na = $&cmfb"
+echo "branch_servo_na = $&servo"
 .endc
 .end

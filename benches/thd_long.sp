@@ -127,6 +127,7 @@ b_thermal thermal 0 v=8.617333262e-5*(temper+273.15)
 
 .nodeset v(xlna.xvcm.t1)={0.2*supply} v(xlna.vcm)={0.4*supply} v(xlna.xvcm.t3)={0.6*supply} v(xlna.xvcm.t4)={0.8*supply}
 .nodeset v(xlna.gp)={0.4*supply} v(xlna.gn)={0.4*supply} v(outp)={0.4*supply} v(outn)={0.4*supply}
+.nodeset v(xlna.xota.vt)={0.33*supply}
 
 * Initial voltages of every node whose only DC paths are pseudo-resistor
 * elements and junctions, and of the outputs, which carry the charge of the
@@ -141,6 +142,9 @@ b_thermal thermal 0 v=8.617333262e-5*(temper+273.15)
 .ic v(xlna.xcmfb.xsense.p1)={ic_sense_p1} v(xlna.xcmfb.xsense.n1)={ic_sense_n1}
 .ic v(inp)={ic_inp} v(xlna.xin.p1)={ic_in_p1} v(xlna.xin.p2)={ic_in_p2} v(xlna.xin.p3)={ic_in_p3}
 .ic v(inn)={ic_inn} v(xlna.xin.n1)={ic_in_n1} v(xlna.xin.n2)={ic_in_n2} v(xlna.xin.n3)={ic_in_n3}
+* the CM servo's VT is held as in thd.sp, whose comment gives the reason
+.param ic_vt=0.6
+.ic v(xlna.xota.vt)={ic_vt}
 
 .control
 set num_threads=1
@@ -179,6 +183,7 @@ let op_inn = 0
 let op_in_n1 = 0
 let op_in_n2 = 0
 let op_in_n3 = 0
+let op_vt = 0
 let start_gp = 0
 let start_gn = 0
 let start_fb_p1 = 0
@@ -196,6 +201,7 @@ let start_inn = 0
 let start_in_n1 = 0
 let start_in_n2 = 0
 let start_in_n3 = 0
+let start_vt = 0
 let final_gp = 0
 let final_gn = 0
 let final_fb_p1 = 0
@@ -228,6 +234,7 @@ let mean_inn = 0
 let mean_in_n1 = 0
 let mean_in_n2 = 0
 let mean_in_n3 = 0
+let mean_vt = 0
 let residuals = vector(7)
 let residuals_input = vector(8)
 let factors = vector(9)
@@ -277,6 +284,8 @@ let op_in_n2 = v(xlna.xin.n2)
 let start_in_n2 = op_in_n2
 let op_in_n3 = v(xlna.xin.n3)
 let start_in_n3 = op_in_n3
+let op_vt = v(xlna.xota.vt)
+let start_vt = op_vt
 
 * first amplitude from the small-signal gain at the operating point
 ac lin 1 $&tone $&tone
@@ -316,8 +325,9 @@ alterparam ic_inn = $&start_inn
 alterparam ic_in_n1 = $&start_in_n1
 alterparam ic_in_n2 = $&start_in_n2
 alterparam ic_in_n3 = $&start_in_n3
+alterparam ic_vt = $&start_vt
 reset
-save v(xlna.gp) v(xlna.gn) v(xlna.xfb.p1) v(xlna.xfb.n1) v(outp) v(outn) v(xlna.xcmfb.cms) v(xlna.xcmfb.xsense.p1) v(xlna.xcmfb.xsense.n1) v(inp) v(xlna.xin.p1) v(xlna.xin.p2) v(xlna.xin.p3) v(inn) v(xlna.xin.n1) v(xlna.xin.n2) v(xlna.xin.n3)
+save v(xlna.gp) v(xlna.gn) v(xlna.xfb.p1) v(xlna.xfb.n1) v(outp) v(outn) v(xlna.xcmfb.cms) v(xlna.xcmfb.xsense.p1) v(xlna.xcmfb.xsense.n1) v(inp) v(xlna.xin.p1) v(xlna.xin.p2) v(xlna.xin.p3) v(inn) v(xlna.xin.n1) v(xlna.xin.n2) v(xlna.xin.n3) v(xlna.xota.vt)
 stop when time > $&checkpoint
 tran $&coarse $&settle_time 0 $&coarse
 repeat $&checkpoints
@@ -370,6 +380,7 @@ let start_inn = v(inn)[end]
 let start_in_n1 = v(xlna.xin.n1)[end]
 let start_in_n2 = v(xlna.xin.n2)[end]
 let start_in_n3 = v(xlna.xin.n3)[end]
+let start_vt = v(xlna.xota.vt)[end]
 let level = level * bridge_gain
 if abs(gain_change) < 1e-3
   let settled = 1
@@ -395,8 +406,9 @@ alterparam ic_inn = $&start_inn
 alterparam ic_in_n1 = $&start_in_n1
 alterparam ic_in_n2 = $&start_in_n2
 alterparam ic_in_n3 = $&start_in_n3
+alterparam ic_vt = $&start_vt
 reset
-save v(xlna.gp) v(xlna.gn) v(xlna.xfb.p1) v(xlna.xfb.n1) v(outp) v(outn) v(xlna.xcmfb.cms) v(xlna.xcmfb.xsense.p1) v(xlna.xcmfb.xsense.n1) v(inp) v(xlna.xin.p1) v(xlna.xin.p2) v(xlna.xin.p3) v(inn) v(xlna.xin.n1) v(xlna.xin.n2) v(xlna.xin.n3)
+save v(xlna.gp) v(xlna.gn) v(xlna.xfb.p1) v(xlna.xfb.n1) v(outp) v(outn) v(xlna.xcmfb.cms) v(xlna.xcmfb.xsense.p1) v(xlna.xcmfb.xsense.n1) v(inp) v(xlna.xin.p1) v(xlna.xin.p2) v(xlna.xin.p3) v(inn) v(xlna.xin.n1) v(xlna.xin.n2) v(xlna.xin.n3) v(xlna.xota.vt)
 save @m.xlna.xfb.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xlna.xfb.xmp1.msky130_fd_pr__pfet_01v8[ibd] @m.xlna.xfb.xmp1.msky130_fd_pr__pfet_01v8[ibs]
 save @m.xlna.xfb.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xlna.xfb.xmp2.msky130_fd_pr__pfet_01v8[ibd] @m.xlna.xfb.xmp2.msky130_fd_pr__pfet_01v8[ibs]
 save @m.xlna.xfb.xmn1.msky130_fd_pr__pfet_01v8[id] @m.xlna.xfb.xmn1.msky130_fd_pr__pfet_01v8[ibd] @m.xlna.xfb.xmn1.msky130_fd_pr__pfet_01v8[ibs]
@@ -504,6 +516,8 @@ let into = v(xlna.xin.n2)
 let mean_in_n2 = mean(into[first,last])
 let into = v(xlna.xin.n3)
 let mean_in_n3 = mean(into[first,last])
+let into = v(xlna.xota.vt)
+let mean_vt = mean(into[first,last])
 
 * the record of the steady state, for thd_post.py
 setplot new
@@ -535,6 +549,7 @@ let op_inn_v = op_inn
 let op_in_n1_v = op_in_n1
 let op_in_n2_v = op_in_n2
 let op_in_n3_v = op_in_n3
+let op_vt_v = op_vt
 let mean_gp_v = mean_gp
 let mean_gn_v = mean_gn
 let mean_fb_p1_v = mean_fb_p1
@@ -552,6 +567,7 @@ let mean_inn_v = mean_inn
 let mean_in_n1_v = mean_in_n1
 let mean_in_n2_v = mean_in_n2
 let mean_in_n3_v = mean_in_n3
+let mean_vt_v = mean_vt
 let current_gp_a = final_gp
 let current_gn_a = final_gn
 let current_fb_p1_a = final_fb_p1

@@ -86,8 +86,11 @@ def schematic_sizes(sizes):
         values[f"ota.{name}_m"] = int(ota[f"{name}_units"])
     values["cmfb.tail_m"] = int(cmfb["tail_units"])
     values["cmfb.sense_m"] = int(cmfb["sense_units"])
+    values["servo.element_m"] = int(sizes["servo"]["units"])
     for key, entry in (("ota.ncascode", ota["ncascode"]), ("ota.pcascode", ota["pcascode"]),
-                       ("cmfb.pair", cmfb["pair"]), ("bias.ncascode_replica", bias["ncascode_replica"])):
+                       ("cmfb.pair", cmfb["pair"]), ("servo.pair", sizes["servo"]["pair"]),
+                       ("servo.cap", sizes["servo"]["cap"]),
+                       ("bias.ncascode_replica", bias["ncascode_replica"])):
         values[f"{key}.W"] = entry["w"]
         values[f"{key}.L"] = entry["l"]
         values[f"{key}.m"] = int(entry["m"])
@@ -243,6 +246,22 @@ def expected_devices(sizes):
         lna_ota[f"XMPC{side}"] = mos(pcascode, [output, "VBPC", f"E{side}", "VDD"], "ota.pcascode",
                                      values["ota.pcascode.m"])
         lna_ota[f"XPS{side}"] = instance("lna_pstack", [f"E{side}", "VBP", "VDD", "VDD"], values["ota.source_m"])
+        nodes = chain(drain, "VSS", f"V{side}", int(sizes["servo"]["element_series"]))
+        for i in range(1, len(nodes)):
+            lna_ota[f"XSV{side}{i}"] = instance("lna_nstack", [nodes[i - 1], "VT", nodes[i], "VSS"],
+                                                values["servo.element_m"])
+    # the common-mode servo: a tail of source units in series, a pfet pair on CMC against VBN and a
+    # mirror of sink units, whose output VT charges an nfet gate capacitor and the servo units' gates
+    nodes = chain("VDD", "TS", "ST", int(sizes["servo"]["tail_series"]))
+    for i in range(1, len(nodes)):
+        lna_ota[f"XST{i}"] = instance("lna_pstack", [nodes[i], "VBP", nodes[i - 1], "VDD"])
+    servo_pair = model_of(sizes["servo"]["pair"]["device"])
+    lna_ota["XMSA"] = mos(servo_pair, ["SD", "CMC", "TS", "TS"], "servo.pair", values["servo.pair.m"])
+    lna_ota["XMSB"] = mos(servo_pair, ["VT", "IREF", "TS", "TS"], "servo.pair", values["servo.pair.m"])
+    lna_ota["XMSC"] = mos(model_of(sizes["servo"]["cap"]["device"]), ["VSS", "VT", "VSS", "VSS"], "servo.cap",
+                          values["servo.cap.m"])
+    lna_ota["XSD"] = instance("lna_nstack", ["SD", "SD", "VSS", "VSS"])
+    lna_ota["XSM"] = instance("lna_nstack", ["VT", "SD", "VSS", "VSS"])
     cells["lna_ota"] = lna_ota
 
     pair = model_of(sizes["cmfb"]["pair"]["device"])
@@ -287,6 +306,11 @@ def drawn_counts(sizes):
          int(sizes["bias"]["sink_replica_units"]), r"XSR\d+"),
         ("lna_bias", "pfet cascode bias units", "bias.pcascode_units",
          int(sizes["bias"]["pcascode_units"]), r"XPR\d+"),
+        ("lna_ota", "servo tail units in series", "servo.tail_series", int(sizes["servo"]["tail_series"]), r"XST\d+"),
+        ("lna_ota", "servo element units in series on DP", "servo.element_series",
+         int(sizes["servo"]["element_series"]), r"XSVP\d+"),
+        ("lna_ota", "servo element units in series on DN", "servo.element_series",
+         int(sizes["servo"]["element_series"]), r"XSVN\d+"),
     ]
 
 

@@ -20,6 +20,7 @@ AMPLIFIER_BLOCKS = {
     "ota": {"tail_units": int, "source_units": int, "fixed_units": int, "steered_units": int,
             "ncascode": DEVICE, "pcascode": DEVICE},
     "cmfb": {"tail_units": int, "sense_units": int, "pair": DEVICE},
+    "servo": {"units": int, "element_series": int, "tail_series": int, "pair": DEVICE, "cap": DEVICE},
     "bias": {"iref_na": float, "ncascode_replica": DEVICE, "sink_replica_units": int,
              "pcascode_units": int},
     "vcm": {"device": str, "w": float, "l": float},

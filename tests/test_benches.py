@@ -130,7 +130,7 @@ def test_a_reference_current_just_off_the_sizes_file_or_garbled_is_caught():
 def test_a_bench_puts_nodesets_on_the_divider_taps_and_the_amplifier_nodes(deck):
     text = deck.read_text()
     for node, share in (("xlna.xvcm.t1", 0.2), ("xlna.vcm", 0.4), ("xlna.xvcm.t3", 0.6), ("xlna.xvcm.t4", 0.8),
-                        ("xlna.gp", 0.4), ("xlna.gn", 0.4), ("outp", 0.4), ("outn", 0.4)):
+                        ("xlna.gp", 0.4), ("xlna.gn", 0.4), ("outp", 0.4), ("outn", 0.4), ("xlna.xota.vt", 0.33)):
         assert text.count(f"v({node})={{{share}*supply}}") == 1, node
 
 
@@ -297,7 +297,7 @@ def test_with_the_op_bench_optran_line_the_same_case_fails(fallback):
 
 # op bench at tt
 
-BRANCHES = ("reference", "divider", "bias", "tail", "sources", "cmfb")
+BRANCHES = ("reference", "divider", "bias", "tail", "sources", "cmfb", "servo")
 
 
 @pytest.fixture(scope="module")

@@ -125,7 +125,8 @@ def test_the_slow_nodes_get_initial_voltages_before_the_control_section():
     lines = text.splitlines()
     ic = [line for line in lines if line.startswith(".ic ")]
     assert ic[0] == ".ic v(xlna.gp)=0.5" and ".ic v(outn)=0.55" in ic and ".ic v(xlna.xin.n3)=0.66" in ic
-    assert len(ic) == 17 and lines.index(ic[-1]) < lines.index(".control")
+    assert ic[-1] == ".ic v(xlna.xota.vt)=0.67"
+    assert len(ic) == 18 and lines.index(ic[-1]) < lines.index(".control")
     with pytest.raises(dr.DrError, match="one .control line"):
         dr.with_initial_voltages(text.replace("\n.control\n", "\n"), voltages)
 

@@ -616,3 +616,52 @@ def test_the_sizing_predicts_the_common_mode_margin_within_five_degrees(cmloop_r
     margins = [float(cell) for cell in rows[0].strip("|").split("|")[1:]]
     predicted = dict(zip(corners, margins))["tt"]
     assert figure(printed, "pm_deg") == pytest.approx(predicted, abs=5)
+
+
+SENSED = {"XSCP DP CMC ": ("XSCP DP_STEERED CMC ", "v_sense_steered dp dp_steered 0"),
+          "XSVP1 DP VT ": ("XSVP1 DP_SERVO VT ", "v_sense_servo dp dp_servo 0")}
+
+
+def report_row(name, corner="tt"):
+    report = ROOT / "build" / "sizing" / "report.md"
+    if not report.is_file():
+        raise spice.SpiceError(f"no sizing report at {report}; run `make size`")
+    lines = report.read_text().splitlines()
+    rows = [line for line in lines if line.startswith(f"| {name} |")]
+    header = [line for line in lines if line.startswith("| Pole (Hz) |")]
+    assert len(rows) == 1 and len(header) == 1
+    corners = [cell.strip() for cell in header[0].strip("|").split("|")][1:]
+    return dict(zip(corners, (float(cell) for cell in rows[0].strip("|").split("|")[1:])))[corner]
+
+
+def sensed_netlist(text):
+    """lna_open with a zero-volt source in the drain of one steered unit and of the first unit of one servo element."""
+    for old, (new, source) in SENSED.items():
+        if text.count(old) != 1:
+            raise spice.SpiceError(f"the netlist holds {text.count(old)} lines that start {old.strip()!r}, not one")
+        text = text.replace(old, source.upper() + "\n" + new)
+    return text
+
+
+def test_the_sizing_predicts_the_servo_zero_within_a_third(tmp_path):
+    """A second simulation of the servo's zero: the cmloop bench's voltage injection on a copy of the
+    netlist that senses the drain current of one steered unit and of one servo element. Under the zero
+    the element's current falls as 1/f against the steered unit's, so f times their ratio is the zero.
+    The servo's output resistance bends the integrator under about 10 Hz, so the ratio is read from
+    40 Hz to 60 Hz."""
+    netlist = tmp_path / "lna_open_sensed.spice"
+    netlist.write_text(sensed_netlist(OPEN_NETLIST.read_text()))
+    deck = CMLOOP.read_text().split("\n.control\n")[0]
+    control = [".control", "set num_threads=1", NO_TRANSIENT_OP, "alter @i_probe[acmag] = 0", "ac lin 3 40 60",
+               "let ratio = mag(v.xlna.xota.v_sense_servo#branch / v.xlna.xota.v_sense_steered#branch)",
+               "let zero = ratio[1] * real(frequency[1])", "let slope = ratio[0] / ratio[2]",
+               'echo "servo_zero_hz = $&zero"', 'echo "ratio_of_40_to_60_hz = $&slope"', ".endc", ".end"]
+    log = spice.run(at_corner(deck + "\n" + "\n".join(control) + "\n", TT, netlist), tmp_path, "servo")
+    # an integrator's ratio falls as 1/f: 60/40 between its ends
+    assert figure(log, "ratio_of_40_to_60_hz") == pytest.approx(1.5, rel=0.1)
+    assert figure(log, "servo_zero_hz") == pytest.approx(report_row("CM servo zero"), rel=1 / 3)
+
+
+def test_a_netlist_without_the_sensed_lines_is_refused():
+    with pytest.raises(spice.SpiceError, match="0 lines that start 'XSVP1 DP VT', not one"):
+        sensed_netlist(OPEN_NETLIST.read_text().replace("XSVP1 DP VT ", "XSVP1 DP VX "))

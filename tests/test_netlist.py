@@ -317,7 +317,7 @@ def test_other_element_count_changes_the_expected_devices(nominal, netlisted):
 def test_amplifier_cells_netlist_and_match(amplifier_netlisted, amplifier):
     assert netlist.check(amplifier, amplifier_netlisted) == {
         "lna_input_pair": 2, "lna_cap_array": 4, "lna_pseudores": 4, "lna_input_res": 8,
-        "lna_nstack": 8, "lna_pstack": 4, "lna_vcm": 5, "lna_prbias": 2, "lna_psbias": 2, "lna_bias": 15, "lna_ota": 12,
+        "lna_nstack": 8, "lna_pstack": 4, "lna_vcm": 5, "lna_prbias": 2, "lna_psbias": 2, "lna_bias": 15, "lna_ota": 27,
         "lna_cmfb": 8, "lna": 7, "lna_open": 7}
 
     top = amplifier_netlisted / "lna.spice"
@@ -461,7 +461,12 @@ def test_guard_finds_drift_in_the_amplifier(amplifier_netlisted, amplifier, tmp_
     ("lna", "XML", "lna_prbias", ["lna: lna_prbias: 1 devices, the sizes ask for 2",
                                   "lna: lna_prbias: XML is missing"]),
     ("lna_bias", "XPRB", None, ["lna_bias: XPRB is missing"]),
-    ("lna_ota", "XSCN", None, ["lna_ota: 11 devices, the sizes ask for 12", "lna_ota: XSCN is missing"]),
+    ("lna_ota", "XSCN", None, ["lna_ota: 26 devices, the sizes ask for 27", "lna_ota: XSCN is missing"]),
+    ("lna_ota", "XSVN1", None, ["lna_ota: draws 0 servo element units in series on DN, servo.element_series is 1",
+                                "lna_ota: XSVN1 is missing"]),
+    ("lna_ota", "XST8", None, ["lna_ota: draws 7 servo tail units in series, servo.tail_series is 8",
+                               "lna_ota: XST8 is missing"]),
+    ("lna_ota", "XMSC", None, ["lna_ota: XMSC is missing"]),
     ("lna", "XCMFB", "lna", ["lna: XCMFB is missing"]),
 ])
 def test_guard_finds_a_missing_device(amplifier_netlisted, amplifier, tmp_path, cell, name, subckt, messages):
@@ -479,6 +484,9 @@ def test_guard_finds_a_missing_device(amplifier_netlisted, amplifier, tmp_path, 
     ("bias", "pcascode_units", 2, "lna_bias: draws 1 pfet cascode bias units, bias.pcascode_units is 2"),
     ("bias", "sink_replica_units", 2, "lna_bias: draws 3 sink replica units, bias.sink_replica_units is 2"),
     ("bias", "sink_replica_units", 4, "lna_bias: draws 3 sink replica units, bias.sink_replica_units is 4"),
+    ("servo", "tail_series", 7, "lna_ota: draws 8 servo tail units in series, servo.tail_series is 7"),
+    ("servo", "tail_series", 9, "lna_ota: draws 8 servo tail units in series, servo.tail_series is 9"),
+    ("servo", "element_series", 2, "lna_ota: draws 1 servo element units in series on DP, servo.element_series is 2"),
 ])
 def test_guard_compares_drawn_counts_with_the_sizes(amplifier_netlisted, amplifier, block, field, value, message):
     changed = json.loads(json.dumps(amplifier))
@@ -581,6 +589,7 @@ def test_lna_operating_point_at_tt(amplifier_netlisted, tmp_path):
         "coutn outn 0 1p",
         ".nodeset v(xlna.xvcm.t1)=0.36 v(xlna.vcm)=0.72 v(xlna.xvcm.t3)=1.08 v(xlna.xvcm.t4)=1.44",
         ".nodeset v(xlna.gp)=0.72 v(xlna.gn)=0.72 v(outp)=0.72 v(outn)=0.72",
+        ".nodeset v(xlna.xota.vt)=0.6",
         ".control",
         "set num_threads=1",
         "op",

@@ -151,7 +151,8 @@ def test_sizing_output_loads_with_the_same_generator(amplifier):
 
 
 @pytest.mark.parametrize("path", ["nunit", "punit", "vcm", "ota.ncascode", "ota.pcascode", "cmfb.pair",
-                                  "bias.ncascode_replica", "prbias.replica", "prbias.leak"])
+                                  "servo.pair", "servo.cap", "bias.ncascode_replica", "prbias.replica",
+                                  "prbias.leak"])
 def test_unknown_amplifier_device_is_refused(amplifier, path):
     bad = copy.deepcopy(amplifier)
     entry = bad
@@ -185,6 +186,11 @@ def changed(amplifier, path, value):
     ("cmfb.tail_units", -2, "cmfb.tail_units must be positive, not -2"),
     ("cmfb.sense_units", 0, "cmfb.sense_units must be positive, not 0"),
     ("cmfb.pair.m", 0, "cmfb.pair.m must be positive, not 0"),
+    ("servo.units", 0, "servo.units must be positive, not 0"),
+    ("servo.element_series", 1.5, "servo.element_series must be a whole number, not 1.5"),
+    ("servo.cap.m", 0, "servo.cap.m must be positive, not 0"),
+    ("servo.tail_series", "8", "servo.tail_series must be a number, not '8'"),
+    ("servo.pair.m", 0, "servo.pair.m must be positive, not 0"),
     ("bias.sink_replica_units", 0.5, "bias.sink_replica_units must be a whole number, not 0.5"),
     ("bias.pcascode_units", None, "bias.pcascode_units must be a number, not None"),
     ("bias.iref_na", 0.0, "bias.iref_na must be positive, not 0.0"),
@@ -209,7 +215,8 @@ def test_smallest_count_is_one(amplifier, path):
 
 
 @pytest.mark.parametrize("path", ["nunit", "punit", "vcm", "ota.ncascode", "ota.pcascode", "cmfb.pair",
-                                  "bias.ncascode_replica", "prbias.replica", "prbias.leak"])
+                                  "servo.pair", "servo.cap", "bias.ncascode_replica", "prbias.replica",
+                                  "prbias.leak"])
 def test_amplifier_width_and_length_at_the_minimum(amplifier, path):
     sizes.check(changed(amplifier, f"{path}.w", 0.42))
     with pytest.raises(sizes.SizesError, match=re.escape(f"{path} finger width 0.419 um is below 0.42 um")):
@@ -236,14 +243,18 @@ def test_garbled_amplifier_block_is_refused(amplifier, path, value, message):
 
 
 @pytest.mark.parametrize("path, message", [
-    ("vcm", "sizes have no 'vcm' block; the amplifier needs all of nunit, punit, ota, cmfb, bias, vcm, prbias"),
-    ("prbias", "sizes have no 'prbias' block; the amplifier needs all of nunit, punit, ota, cmfb, bias, vcm, "
-               "prbias"),
+    ("vcm", "sizes have no 'vcm' block; the amplifier needs all of nunit, punit, ota, cmfb, servo, bias, vcm, "
+            "prbias"),
+    ("prbias", "sizes have no 'prbias' block; the amplifier needs all of nunit, punit, ota, cmfb, servo, bias, "
+               "vcm, prbias"),
     ("prbias.replica", "prbias.replica is missing"),
     ("prbias.leak", "prbias.leak is missing"),
     ("prbias.leak.m", "prbias.leak.m is missing"),
     ("prbias.replica.l", "prbias.replica.l is missing"),
     ("ota.pcascode", "ota.pcascode is missing"),
+    ("servo", "sizes have no 'servo' block; the amplifier needs all of nunit, punit, ota, cmfb, servo, bias, vcm, "
+              "prbias"),
+    ("servo.tail_series", "servo.tail_series is missing"),
     ("ota.ncascode.m", "ota.ncascode.m is missing"),
     ("bias.iref_na", "bias.iref_na is missing"),
     ("punit.series", "punit.series is missing"),
@@ -262,8 +273,8 @@ def test_missing_amplifier_field_is_refused(amplifier, path, message):
 def test_all_amplifier_blocks_missing_but_one(amplifier):
     bad = {key: value for key, value in amplifier.items() if key not in sizes.AMPLIFIER_BLOCKS or key == "cmfb"}
     with pytest.raises(sizes.SizesError, match=re.escape(
-            "sizes have no 'nunit', 'punit', 'ota', 'bias', 'vcm', 'prbias' blocks; "
-            "the amplifier needs all of nunit, punit, ota, cmfb, bias, vcm, prbias")):
+            "sizes have no 'nunit', 'punit', 'ota', 'servo', 'bias', 'vcm', 'prbias' blocks; "
+            "the amplifier needs all of nunit, punit, ota, cmfb, servo, bias, vcm, prbias")):
         sizes.check(bad)
 
 

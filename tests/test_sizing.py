@@ -168,11 +168,11 @@ def test_five_nanoamperes_is_refused():
 
 
 def test_current_limit_just_past_the_least_that_sizes():
-    # 95% of the limit must hold 2 x 2 nA of output branches, 4 nA of CMFB, 5 nA of bias cell,
-    # 0.25 nA of divider and a tail of 4 units: 21.25 nA / 0.95 = 22.368 nA
+    # 95% of the limit must hold 2 x 2 nA of output branches, 4 nA of CMFB, 0.25 nA of servo, 5 nA of
+    # bias cell, 0.25 nA of divider and a tail of 4 units: 21.5 nA / 0.95 = 22.632 nA
     with pytest.raises(lna.SizingError, match="leaves 7.99 nA"):
-        lna.budget(current_limit(22.36))
-    least = lna.budget(current_limit(22.37))
+        lna.budget(current_limit(22.62))
+    least = lna.budget(current_limit(22.64))
     assert least["tail_units"] == 4
     assert least["tail"] == pytest.approx(8e-9)
     assert least["sink_units"] == 3
@@ -180,7 +180,7 @@ def test_current_limit_just_past_the_least_that_sizes():
 
 def test_tail_takes_an_even_count_of_units():
     assert lna.budget(current_limit(40))["tail_units"] == 12
-    # 0.95 x 41.9 - 13.25 = 26.56 nA, 13 units, one dropped so that the halves match
+    # 0.95 x 41.9 - 13.5 = 26.31 nA, 13 units, one dropped so that the halves match
     assert lna.budget(current_limit(41.9))["tail_units"] == 12
     assert lna.budget(current_limit(44))["tail_units"] == 14
 
@@ -479,8 +479,20 @@ def test_cm_loop_by_hand():
     assert equations.phase_margin(1000.0, 1000.0, 1e9) == pytest.approx(45.0, abs=1e-4)
 
 
+def test_servo_zero_by_hand():
+    # 2 nS x 30 nS / (2 pi x 2.5 pF x 38 nS) = 100.5 Hz, then the integrator's lag at a tenfold crossing
+    zero = equations.servo_zero(2e-9, 1, 30e-9, 2.5e-12, 1, 38e-9)
+    assert zero == pytest.approx(100.51, rel=1e-4)
+    assert equations.servo_zero(2e-9, 1, 30e-9, 2.5e-12, 2, 38e-9) == pytest.approx(zero / 2)
+    assert equations.phase_margin(1000.0, zero=100.0) == pytest.approx(84.289, abs=1e-3)
+    assert equations.phase_margin(1000.0, 1000.0, zero=100.0) == pytest.approx(39.289, abs=1e-3)
+
+
 class SteeredDesign:
     currents = {"sink_units": 7}
+
+    def __init__(self):
+        self.entries = {}
 
 
 @pytest.mark.parametrize("margins, expected", [
@@ -490,19 +502,51 @@ class SteeredDesign:
 ])
 def test_steered_share_is_the_most_with_the_margin(monkeypatch, margins, expected):
     monkeypatch.setattr(lna, "STEERED_CHOICES", (2, 1))
+    monkeypatch.setattr(lna, "choose_servo_cap", lambda design, corners, steered: 1)
     monkeypatch.setattr(lna, "cm_loop",
                         lambda design, corner, steered: {"margin": margins[steered]["ab".index(corner)]})
     assert lna.choose_steered(SteeredDesign(), CORNERS) == expected
 
 
 def test_steered_share_without_the_margin_is_refused(monkeypatch):
+    monkeypatch.setattr(lna, "choose_servo_cap", lambda design, corners, steered: 1)
     monkeypatch.setattr(lna, "cm_loop", lambda design, corner, steered: {"margin": 59.9})
     with pytest.raises(lna.SizingError, match="common-mode loop 60 degrees at every corner"):
         lna.choose_steered(SteeredDesign(), CORNERS)
 
 
+def servo_loops(zeros):
+    """cm_loop with a crossing of 4 kHz and the servo's zero from `zeros`, by fingers and corner."""
+    def cm_loop(design, corner, steered):
+        fingers = design.entries["servo_cap"]["m"]
+        return {"crossing": 4000.0, "servo": zeros[fingers]["ab".index(corner)], "margin": 70.0}
+    return cm_loop
+
+
+@pytest.mark.parametrize("zeros, expected", [
+    ({1: (100.01, 50.0), 2: (100.0, 50.0)}, 2),
+    ({1: (50.0, 100.01), 2: (50.0, 100.0)}, 2),
+    ({1: (100.0, 100.0), 2: (50.0, 50.0)}, 1),
+])
+def test_servo_capacitor_is_the_fewest_fingers_that_hold_the_zero(monkeypatch, zeros, expected):
+    # a fortieth of 4 kHz is 100 Hz
+    monkeypatch.setattr(lna, "SERVO_CAP_FINGERS", (1, 2))
+    monkeypatch.setattr(lna, "cm_loop", servo_loops(zeros))
+    design = SteeredDesign()
+    assert lna.choose_servo_cap(design, CORNERS, 1) == expected
+    assert design.entries["servo_cap"]["m"] == expected
+
+
+def test_servo_capacitor_without_a_low_enough_zero_is_refused(monkeypatch):
+    monkeypatch.setattr(lna, "SERVO_CAP_FINGERS", (1, 2))
+    monkeypatch.setattr(lna, "cm_loop", servo_loops({1: (100.01, 100.01), 2: (100.01, 100.01)}))
+    with pytest.raises(lna.SizingError, match="no servo capacitor of up to 2 fingers puts the servo's zero under"):
+        lna.choose_servo_cap(SteeredDesign(), CORNERS, 1)
+
+
 def test_currents():
-    assert equations.total_current(24e-9, 2e-9, 4e-9, 5e-9, 0.2e-9, 0.1e-9) == pytest.approx(37.3e-9, rel=1e-12)
+    assert equations.total_current(24e-9, 2e-9, 4e-9, 0.25e-9, 5e-9, 0.2e-9, 0.1e-9) == \
+        pytest.approx(37.55e-9, rel=1e-12)
     assert equations.sink(24e-9, 2e-9) == pytest.approx(14e-9, rel=1e-12)
 
 
@@ -738,10 +782,10 @@ def test_supply_current_is_the_sum_of_its_branches(sized):
     for r in sized["results"]:
         c = r["currents"]
         total = equations.total_current(c["input pair tail"], lna.SOURCE_UNITS * lna.UNIT_CURRENT, c["CMFB"],
-                                        c["bias cell with IREF"], c["VCM divider"], 0.0)
+                                        c["CM servo"], c["bias cell with IREF"], c["VCM divider"], 0.0)
         assert r["iq"] == pytest.approx(total, rel=1e-12)
         assert r["iq"] <= limit
-    assert sized["results"][0]["iq"] == pytest.approx(37.0e-9, abs=0.01e-9)
+    assert sized["results"][0]["iq"] == pytest.approx(37.25e-9, abs=0.01e-9)
 
 
 def test_every_chosen_source_keeps_its_headroom(sized):

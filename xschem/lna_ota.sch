@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {The IREF port carries VBN, the gate of the IREF diode in lna_bias, which the fixed sinks mirror.
-DP folds into the OUTN branch and DN into the OUTP branch, so GP rising lowers OUTN.} -560 240 0 0 0.3 0.3 {}
+DP folds into the OUTN branch and DN into the OUTP branch, so GP rising lowers OUTN.
+The common-mode servo compares CMC with VBN and charges the gates of the servo elements on VT,
+so that the steered sinks carry a fixed unit's current and the CMFB's error pair stays balanced.} -560 240 0 0 0.3 0.3 {}
 N 20 -380 20 -400 {lab=VDD}
 N -40 -340 -80 -340 {lab=VBP}
 N 40 -340 80 -340 {lab=VDD}
@@ -175,3 +177,177 @@ C {ipin.sym} -560 -100 0 0 {name=p8 lab=VBPC}
 C {ipin.sym} -560 -60 0 0 {name=p9 lab=IREF}
 C {ipin.sym} -560 -20 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -560 20 0 0 {name=p11 lab=CMC}
+C {lna_nstack.sym} 1600 -100 0 0 {name=XSVP1 m="tcleval([lna_size servo.element_m])"}
+N 1620 -140 1620 -160 {lab=DP}
+C {lab_pin.sym} 1620 -160 0 0 {name=l42 sig_type=std_logic lab=DP}
+N 1620 -60 1620 -40 {lab=VSS}
+C {lab_pin.sym} 1620 -40 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N 1560 -100 1520 -100 {lab=VT}
+C {lab_pin.sym} 1520 -100 0 0 {name=l44 sig_type=std_logic lab=VT}
+N 1640 -100 1680 -100 {lab=VSS}
+C {lab_pin.sym} 1680 -100 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lna_nstack.sym} 1840 -100 0 0 {name=XSVN1 m="tcleval([lna_size servo.element_m])"}
+N 1860 -140 1860 -160 {lab=DN}
+C {lab_pin.sym} 1860 -160 0 0 {name=l46 sig_type=std_logic lab=DN}
+N 1860 -60 1860 -40 {lab=VSS}
+C {lab_pin.sym} 1860 -40 0 0 {name=l47 sig_type=std_logic lab=VSS}
+N 1800 -100 1760 -100 {lab=VT}
+C {lab_pin.sym} 1760 -100 0 0 {name=l48 sig_type=std_logic lab=VT}
+N 1880 -100 1920 -100 {lab=VSS}
+C {lab_pin.sym} 1920 -100 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lna_pstack.sym} 2120 -340 0 0 {name=XST1 m=1}
+N 2140 -380 2140 -400 {lab=VDD}
+C {lab_pin.sym} 2140 -400 0 0 {name=l50 sig_type=std_logic lab=VDD}
+N 2140 -300 2140 -280 {lab=ST1}
+C {lab_pin.sym} 2140 -280 0 0 {name=l51 sig_type=std_logic lab=ST1}
+N 2080 -340 2040 -340 {lab=VBP}
+C {lab_pin.sym} 2040 -340 0 0 {name=l52 sig_type=std_logic lab=VBP}
+N 2160 -340 2200 -340 {lab=VDD}
+C {lab_pin.sym} 2200 -340 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 -180 0 0 {name=XST2 m=1}
+N 2140 -220 2140 -240 {lab=ST1}
+C {lab_pin.sym} 2140 -240 0 0 {name=l54 sig_type=std_logic lab=ST1}
+N 2140 -140 2140 -120 {lab=ST2}
+C {lab_pin.sym} 2140 -120 0 0 {name=l55 sig_type=std_logic lab=ST2}
+N 2080 -180 2040 -180 {lab=VBP}
+C {lab_pin.sym} 2040 -180 0 0 {name=l56 sig_type=std_logic lab=VBP}
+N 2160 -180 2200 -180 {lab=VDD}
+C {lab_pin.sym} 2200 -180 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 -20 0 0 {name=XST3 m=1}
+N 2140 -60 2140 -80 {lab=ST2}
+C {lab_pin.sym} 2140 -80 0 0 {name=l58 sig_type=std_logic lab=ST2}
+N 2140 20 2140 40 {lab=ST3}
+C {lab_pin.sym} 2140 40 0 0 {name=l59 sig_type=std_logic lab=ST3}
+N 2080 -20 2040 -20 {lab=VBP}
+C {lab_pin.sym} 2040 -20 0 0 {name=l60 sig_type=std_logic lab=VBP}
+N 2160 -20 2200 -20 {lab=VDD}
+C {lab_pin.sym} 2200 -20 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 140 0 0 {name=XST4 m=1}
+N 2140 100 2140 80 {lab=ST3}
+C {lab_pin.sym} 2140 80 0 0 {name=l62 sig_type=std_logic lab=ST3}
+N 2140 180 2140 200 {lab=ST4}
+C {lab_pin.sym} 2140 200 0 0 {name=l63 sig_type=std_logic lab=ST4}
+N 2080 140 2040 140 {lab=VBP}
+C {lab_pin.sym} 2040 140 0 0 {name=l64 sig_type=std_logic lab=VBP}
+N 2160 140 2200 140 {lab=VDD}
+C {lab_pin.sym} 2200 140 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 300 0 0 {name=XST5 m=1}
+N 2140 260 2140 240 {lab=ST4}
+C {lab_pin.sym} 2140 240 0 0 {name=l66 sig_type=std_logic lab=ST4}
+N 2140 340 2140 360 {lab=ST5}
+C {lab_pin.sym} 2140 360 0 0 {name=l67 sig_type=std_logic lab=ST5}
+N 2080 300 2040 300 {lab=VBP}
+C {lab_pin.sym} 2040 300 0 0 {name=l68 sig_type=std_logic lab=VBP}
+N 2160 300 2200 300 {lab=VDD}
+C {lab_pin.sym} 2200 300 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 460 0 0 {name=XST6 m=1}
+N 2140 420 2140 400 {lab=ST5}
+C {lab_pin.sym} 2140 400 0 0 {name=l70 sig_type=std_logic lab=ST5}
+N 2140 500 2140 520 {lab=ST6}
+C {lab_pin.sym} 2140 520 0 0 {name=l71 sig_type=std_logic lab=ST6}
+N 2080 460 2040 460 {lab=VBP}
+C {lab_pin.sym} 2040 460 0 0 {name=l72 sig_type=std_logic lab=VBP}
+N 2160 460 2200 460 {lab=VDD}
+C {lab_pin.sym} 2200 460 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 620 0 0 {name=XST7 m=1}
+N 2140 580 2140 560 {lab=ST6}
+C {lab_pin.sym} 2140 560 0 0 {name=l74 sig_type=std_logic lab=ST6}
+N 2140 660 2140 680 {lab=ST7}
+C {lab_pin.sym} 2140 680 0 0 {name=l75 sig_type=std_logic lab=ST7}
+N 2080 620 2040 620 {lab=VBP}
+C {lab_pin.sym} 2040 620 0 0 {name=l76 sig_type=std_logic lab=VBP}
+N 2160 620 2200 620 {lab=VDD}
+C {lab_pin.sym} 2200 620 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {lna_pstack.sym} 2120 780 0 0 {name=XST8 m=1}
+N 2140 740 2140 720 {lab=ST7}
+C {lab_pin.sym} 2140 720 0 0 {name=l78 sig_type=std_logic lab=ST7}
+N 2140 820 2140 840 {lab=TS}
+C {lab_pin.sym} 2140 840 0 0 {name=l79 sig_type=std_logic lab=TS}
+N 2080 780 2040 780 {lab=VBP}
+C {lab_pin.sym} 2040 780 0 0 {name=l80 sig_type=std_logic lab=VBP}
+N 2160 780 2200 780 {lab=VDD}
+C {lab_pin.sym} 2200 780 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MSA
+L="tcleval([lna_size servo.pair.L])"
+W="tcleval([lna_size servo.pair.W])"
+nf=1
+mult="tcleval([lna_size servo.pair.m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2420 -330 2420 -360 {lab=TS}
+C {lab_pin.sym} 2420 -360 0 0 {name=l82 sig_type=std_logic lab=TS}
+N 2420 -270 2420 -240 {lab=SD}
+C {lab_pin.sym} 2420 -240 0 0 {name=l83 sig_type=std_logic lab=SD}
+N 2380 -300 2340 -300 {lab=CMC}
+C {lab_pin.sym} 2340 -300 0 0 {name=l84 sig_type=std_logic lab=CMC}
+N 2420 -300 2460 -300 {lab=TS}
+C {lab_pin.sym} 2460 -300 0 1 {name=l85 sig_type=std_logic lab=TS}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -300 0 0 {name=MSB
+L="tcleval([lna_size servo.pair.L])"
+W="tcleval([lna_size servo.pair.W])"
+nf=1
+mult="tcleval([lna_size servo.pair.m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2660 -330 2660 -360 {lab=TS}
+C {lab_pin.sym} 2660 -360 0 0 {name=l86 sig_type=std_logic lab=TS}
+N 2660 -270 2660 -240 {lab=VT}
+C {lab_pin.sym} 2660 -240 0 0 {name=l87 sig_type=std_logic lab=VT}
+N 2620 -300 2580 -300 {lab=IREF}
+C {lab_pin.sym} 2580 -300 0 0 {name=l88 sig_type=std_logic lab=IREF}
+N 2660 -300 2700 -300 {lab=TS}
+C {lab_pin.sym} 2700 -300 0 1 {name=l89 sig_type=std_logic lab=TS}
+C {lna_nstack.sym} 2420 -60 0 0 {name=XSD m=1}
+N 2440 -100 2440 -120 {lab=SD}
+C {lab_pin.sym} 2440 -120 0 0 {name=l90 sig_type=std_logic lab=SD}
+N 2440 -20 2440 0 {lab=VSS}
+C {lab_pin.sym} 2440 0 0 0 {name=l91 sig_type=std_logic lab=VSS}
+N 2380 -60 2340 -60 {lab=SD}
+C {lab_pin.sym} 2340 -60 0 0 {name=l92 sig_type=std_logic lab=SD}
+N 2460 -60 2500 -60 {lab=VSS}
+C {lab_pin.sym} 2500 -60 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lna_nstack.sym} 2660 -60 0 0 {name=XSM m=1}
+N 2680 -100 2680 -120 {lab=VT}
+C {lab_pin.sym} 2680 -120 0 0 {name=l94 sig_type=std_logic lab=VT}
+N 2680 -20 2680 0 {lab=VSS}
+C {lab_pin.sym} 2680 0 0 0 {name=l95 sig_type=std_logic lab=VSS}
+N 2620 -60 2580 -60 {lab=SD}
+C {lab_pin.sym} 2580 -60 0 0 {name=l96 sig_type=std_logic lab=SD}
+N 2700 -60 2740 -60 {lab=VSS}
+C {lab_pin.sym} 2740 -60 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -300 0 0 {name=MSC
+L="tcleval([lna_size servo.cap.L])"
+W="tcleval([lna_size servo.cap.W])"
+nf=1
+mult="tcleval([lna_size servo.cap.m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2900 -330 2900 -360 {lab=VSS}
+C {lab_pin.sym} 2900 -360 0 0 {name=l98 sig_type=std_logic lab=VSS}
+N 2900 -270 2900 -240 {lab=VSS}
+C {lab_pin.sym} 2900 -240 0 0 {name=l99 sig_type=std_logic lab=VSS}
+N 2860 -300 2820 -300 {lab=VT}
+C {lab_pin.sym} 2820 -300 0 0 {name=l100 sig_type=std_logic lab=VT}
+N 2900 -300 2940 -300 {lab=VSS}
+C {lab_pin.sym} 2940 -300 0 1 {name=l101 sig_type=std_logic lab=VSS}

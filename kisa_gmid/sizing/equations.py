@@ -11,9 +11,9 @@ noise_gain = (Cseries + Cf + Cgs) / Cseries
 feedback_factor = Cf / (Cf + Cseries + Cgs)
 
 # currents
-Itail, Isource, Icmfb, Ibias, Idivider, Igenerator = sympy.symbols(
-    "I_tail I_source I_cmfb I_bias I_divider I_generator", nonnegative=True)
-supply_current = Itail + 2 * Isource + Icmfb + Ibias + Idivider + Igenerator
+Itail, Isource, Icmfb, Iservo, Ibias, Idivider, Igenerator = sympy.symbols(
+    "I_tail I_source I_cmfb I_servo I_bias I_divider I_generator", nonnegative=True)
+supply_current = Itail + 2 * Isource + Icmfb + Iservo + Ibias + Idivider + Igenerator
 sink_current = Itail / 2 + Isource
 
 # noise of one half circuit, referred to the differential OTA input and then to VIN
@@ -43,6 +43,12 @@ sense_share = 2 * C_sense / (2 * C_sense + C_error)
 cm_crossing = sense_share * gm_error / 2 * N_steered * gm_unit / gm_diode / (2 * sympy.pi * C_out)
 cmc_node_pole = gm_diode / (2 * sympy.pi * C_cmc)
 
+# common-mode servo: the steered units' gate voltage drives the servo pair,
+# whose current charges the gates of the servo elements; under this zero the
+# servo's path carries more of the loop than the steered units
+gm_servo, gm_element, C_servo, N_servo = sympy.symbols("g_ms g_mse C_sv N_sv", positive=True)
+servo_zero_frequency = gm_servo * N_servo * gm_element / (2 * sympy.pi * C_servo * N_steered * gm_unit)
+
 
 def numeric(expression, *symbols):
     return sympy.lambdify(symbols, expression, "math")
@@ -53,7 +59,7 @@ closed_loop_gain = numeric(gain, Cs, Cin, Cf)
 input_capacitance = numeric(cin_for_gain, Cs, Cf, sympy.Symbol("A", positive=True))
 ota_noise_gain = numeric(noise_gain, Cs, Cin, Cf, Cgs)
 beta = numeric(feedback_factor, Cs, Cin, Cf, Cgs)
-total_current = numeric(supply_current, Itail, Isource, Icmfb, Ibias, Idivider, Igenerator)
+total_current = numeric(supply_current, Itail, Isource, Icmfb, Iservo, Ibias, Idivider, Igenerator)
 sink = numeric(sink_current, Itail, Isource)
 vin_noise_density = numeric(vin_density, S_pair, S_sink, S_source, gm_pair, Cs, Cin, Cf, Cgs)
 node_noise_density = numeric(node_density, S_node, C_node, f)
@@ -62,11 +68,19 @@ loop_crossover = numeric(crossover, gm_pair, Cs, Cin, Cf, Cgs, Cload)
 feedback_high_pass = numeric(high_pass_corner, sympy.Symbol("G_fb", positive=True), Cf)
 cm_crossover = numeric(cm_crossing, C_sense, C_error, gm_error, N_steered, gm_unit, gm_diode, C_out)
 cmc_pole = numeric(cmc_node_pole, gm_diode, C_cmc)
+servo_zero = numeric(servo_zero_frequency, gm_servo, N_servo, gm_element, C_servo, N_steered, gm_unit)
 
 
-def phase_margin(crossing, *poles):
-    """Degrees left at the crossing of a loop with one pole at the origin and these poles above."""
-    return 90.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles)
+def phase_margin(crossing, *poles, zero=None):
+    """Degrees left at the crossing of a loop with one pole at the origin and these poles above.
+
+    A zero under the crossing stands for a second pole at the origin, an
+    integrator's, that the zero cancels above itself.
+    """
+    margin = 90.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles)
+    if zero is not None:
+        margin -= math.degrees(math.atan(zero / crossing))
+    return margin
 
 
 def band_power(white, flicker_at, reference, exponent, low, high):

@@ -31,6 +31,20 @@ CM_MARGIN = 60.0
 # Most first: a larger steered share gives the CMFB more range and DC gain.
 STEERED_CHOICES = (3, 2, 1)
 CMFB_TAIL_UNITS = 2
+# The common-mode servo integrates the steered sinks' gate voltage against
+# VBN on an nfet gate capacitor to VSS and drives one sink unit a side, so
+# that the steered units carry a fixed unit's current whatever the mismatch
+# asks. Its tail of source units in series runs at about an eighth of a unit.
+# A capacitor to VDD would carry the supply onto the sinks' gates.
+SERVO_UNITS = 1
+SERVO_ELEMENT_SERIES = 1
+SERVO_TAIL_SERIES = 8
+SERVO_PAIR_FINGERS = 8
+# The capacitor puts the servo's zero under a fortieth of the CM crossover,
+# where its lag costs the CM loop 1.4 degrees.
+SERVO_ZERO_SHARE = 1 / 40
+SERVO_CAP_LENGTH = 16.0
+SERVO_CAP_FINGERS = tuple(range(1, 65))
 LEAST_TAIL_UNITS = 4
 SOURCE_UNITS = 1
 # IREF, the VBP branch, and one half-unit branch each for VBNC and VBPC
@@ -65,7 +79,10 @@ PAIR_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.4)
 PAIR_FINGERS = tuple(range(8, 97, 8))
 CASCODE_GM_ID = 22.0
 CASCODE_LENGTH = 0.5
-CMFB_GM_ID = 20.0
+# The CMFB's error pair sets the offset of the output common mode. Four
+# fingers a device hold it to about 3 mV (one sigma) by the kit's mismatch
+# coefficient, where one finger gave 5.5 mV.
+CMFB_PAIR_FINGERS = 4
 DIVIDER_WIDTH = 4.5
 DIVIDER_LENGTHS = (0.35, 0.5, 0.7, 1.0)
 DIVIDER_LIMIT = 0.25e-9
@@ -140,7 +157,8 @@ class Design:
 
 def budget(limits):
     """Currents of every branch; the tail takes what the limit leaves."""
-    fixed = 2 * SOURCE_UNITS * UNIT_CURRENT + CMFB_TAIL_UNITS * UNIT_CURRENT + BIAS_CURRENT + DIVIDER_LIMIT
+    fixed = (2 * SOURCE_UNITS * UNIT_CURRENT + CMFB_TAIL_UNITS * UNIT_CURRENT + UNIT_CURRENT / SERVO_TAIL_SERIES
+             + BIAS_CURRENT + DIVIDER_LIMIT)
     spend = CURRENT_SHARE * limits["iq"] - fixed
     tail_units = math.floor(spend / UNIT_CURRENT + 1e-9)
     if tail_units % 2:
@@ -148,7 +166,7 @@ def budget(limits):
     if tail_units < LEAST_TAIL_UNITS:
         raise SizingError(f"the current limit of {limits['iq'] * 1e9:g} nA leaves "
                           f"{max(spend, 0) * 1e9:.2f} nA for the input pair after the fixed "
-                          f"{fixed * 1e9:.2f} nA of output branches, CMFB, bias cell and divider; "
+                          f"{fixed * 1e9:.2f} nA of output branches, CMFB, servo, bias cell and divider; "
                           f"the LNA needs at least {LEAST_TAIL_UNITS * UNIT_CURRENT * 1e9:g} nA there")
     tail = tail_units * UNIT_CURRENT
     sink_units = round(equations.sink(tail, SOURCE_UNITS * UNIT_CURRENT) / UNIT_CURRENT)
@@ -224,10 +242,10 @@ def size(limits, bridge, folder, pseudores):
     width = max(DEVICES["pfet_01v8"]["min_w"], round(UNIT_CURRENT / density, 2))
     design.entries["pcascode"] = {"device": "pfet_01v8", "w": width, "l": CASCODE_LENGTH, "m": 1}
 
-    density = tables.lookup("pfet_01v8", "id_w", corner=nominal, L=CASCODE_LENGTH, gm_id=CMFB_GM_ID,
-                            vds=0.4, folder=folder)
-    fingers = max(1, round(UNIT_CURRENT / density / devices.FINGER))
-    design.entries["cmfb_pair"] = {"device": "pfet_01v8", "w": devices.FINGER, "l": CASCODE_LENGTH, "m": fingers}
+    design.entries["cmfb_pair"] = {"device": "pfet_01v8", "w": devices.FINGER, "l": CASCODE_LENGTH,
+                                   "m": CMFB_PAIR_FINGERS}
+    design.entries["servo_pair"] = {"device": "pfet_01v8", "w": devices.FINGER, "l": CASCODE_LENGTH,
+                                    "m": SERVO_PAIR_FINGERS}
 
     design.divider = divider(folder, corners)
     design.sink_replica_units = choose_ncascode(design, corners)
@@ -355,6 +373,9 @@ def pair_noise(design, corner, pair, fold):
                       folder=design.folder)
     sink_units = design.currents["sink_units"]
     unit = design.point("nunit", corner, UNIT_CURRENT, vds=fold)
+    nunit = design.entries["nunit"]
+    element = devices.point("nfet_01v8", corner, width=nunit["w"], length=nunit["l"], current=UNIT_CURRENT,
+                            vds=fold, series=nunit["series"] * SERVO_ELEMENT_SERIES, folder=design.folder)
     top = top_voltages(design, corner, design.pcascode_units)
     source = design.point("punit", corner, UNIT_CURRENT, vds=VDD - top["source_drain"])
     ng = equations.ota_noise_gain(design.cs, design.cin, design.cf, p.cgg)
@@ -368,7 +389,7 @@ def pair_noise(design, corner, pair, fold):
     parts = {
         "input pair, thermal": refer(p.thermal * (HIGH - LOW)),
         "input pair, flicker": refer(band(p) - p.thermal * (HIGH - LOW)),
-        "folding sinks": float(refer(band(unit, sink_units))),
+        "folding sinks": float(refer(band(unit, sink_units - SERVO_UNITS) + band(element, SERVO_UNITS))),
         "output sources": refer(band(source, SOURCE_UNITS)),
     }
     return {"parts": parts, "pair": p, "unit": unit, "source": source, "noise_gain": ng, "vs": vs,
@@ -431,22 +452,63 @@ def fold_pole(design, corner, pair, unit, fold):
     return {"cascode": cascode, "pole": equations.fold_pole(cascode.gm, capacitance)}
 
 
+def servo_point(design, corner, fold):
+    """The common-mode servo: its tail, one pair device, one element and the capacitance that it integrates on."""
+    unit = design.entries["punit"]
+    vsg = design.point("punit", corner, UNIT_CURRENT, vds=devices.SATURATED).vgs
+    tail = devices.current_at("pfet_01v8", corner, width=unit["w"], length=unit["l"], vgs=vsg,
+                              vds=devices.SATURATED, series=unit["series"] * SERVO_TAIL_SERIES, folder=design.folder)
+    entry = design.entries["servo_pair"]
+    # both gates sit at about VBN, the gate voltage of a sink unit
+    gate = design.point("nunit", corner, UNIT_CURRENT, vds=0.6).vgs
+    source = gate + devices.density_bias("pfet_01v8", corner, entry["l"], tail / 2 / (entry["w"] * entry["m"]),
+                                         vds=0.3, vsb=0.0, folder=design.folder)
+    pair = devices.point("pfet_01v8", corner, width=entry["w"] * entry["m"], length=entry["l"], current=tail / 2,
+                         vds=source - gate, folder=design.folder)
+    nunit = design.entries["nunit"]
+    element = devices.point("nfet_01v8", corner, width=nunit["w"], length=nunit["l"], current=UNIT_CURRENT,
+                            vds=fold, series=nunit["series"] * SERVO_ELEMENT_SERIES, folder=design.folder)
+    # the capacitor's gate sits on VT, a sink unit's gate voltage, over VSS
+    cap = design.entries["servo_cap"]
+    table = tables.load(cap["device"], corner, design.folder)
+    gate_capacitance = tables.value_at(table, "cgg", cap["l"], float(table.axes["vds"][0]), 0.0, element.vgs)
+    capacitor = gate_capacitance * cap["w"] / devices.FINGER * cap["m"]
+    capacitance = 2 * SERVO_UNITS * element.cgg + pair.cdd + capacitor
+    return {"tail": tail, "gate": gate, "source": source, "pair": pair, "element": element,
+            "capacitor": capacitor, "capacitance": capacitance}
+
+
 def cm_loop(design, corner, steered):
-    """Crossing, poles and margin of the common-mode loop by hand, with this many steered units a side."""
+    """Crossing, poles, servo zero and margin of the common-mode loop by hand, with this many steered units a side."""
     fold = fold_voltage(design, corner, design.sink_replica_units)["fold"]
     ota = pair_noise(design, corner, design.pair, fold)
     unit = ota["unit"]
     error = cmfb_pair_point(design, corner)
     diode = design.point("nunit", corner, UNIT_CURRENT, vds=error["drain"])
+    servo = servo_point(design, corner, fold)
     sense = SENSE_UNITS * MIM_UNIT_FF * 1e-15
     share = 2 * sense / (2 * sense + error["device"].cgg)
     output = LOAD + design.cf + sense * (1 - share)
     crossing = equations.cm_crossover(sense, error["device"].cgg, error["device"].gm, steered, unit.gm, diode.gm,
                                       output)
-    cmc = equations.cmc_pole(diode.gm, (1 + 2 * steered) * diode.cgg + error["device"].cdd)
+    cmc = equations.cmc_pole(diode.gm, (1 + 2 * steered) * diode.cgg + error["device"].cdd + servo["pair"].cgg)
     folding = fold_pole(design, corner, ota["pair"], unit, fold)["pole"]
-    return {"crossing": crossing, "cmc": cmc, "fold": folding,
-            "margin": equations.phase_margin(crossing, cmc, folding)}
+    zero = equations.servo_zero(servo["pair"].gm, SERVO_UNITS, servo["element"].gm, servo["capacitance"], steered,
+                                unit.gm)
+    return {"crossing": crossing, "cmc": cmc, "fold": folding, "servo": zero,
+            "margin": equations.phase_margin(crossing, cmc, folding, zero=zero)}
+
+
+def choose_servo_cap(design, corners, steered):
+    """The fewest capacitor fingers that put the servo's zero under SERVO_ZERO_SHARE of the CM crossover."""
+    for fingers in SERVO_CAP_FINGERS:
+        design.entries["servo_cap"] = {"device": "nfet_01v8", "w": devices.FINGER, "l": SERVO_CAP_LENGTH,
+                                       "m": fingers}
+        loops = [cm_loop(design, c["name"], steered) for c in corners]
+        if all(loop["servo"] <= SERVO_ZERO_SHARE * loop["crossing"] for loop in loops):
+            return fingers
+    raise SizingError(f"no servo capacitor of up to {SERVO_CAP_FINGERS[-1]} fingers puts the servo's zero under "
+                      f"{SERVO_ZERO_SHARE:.3g} of the common-mode crossover at every corner")
 
 
 def choose_steered(design, corners):
@@ -457,8 +519,9 @@ def choose_steered(design, corners):
     the outputs off VCM until the sense stacks restore it, an hour at 0 C.
     """
     for steered in STEERED_CHOICES:
-        if steered >= design.currents["sink_units"]:
+        if steered + SERVO_UNITS >= design.currents["sink_units"]:
             continue
+        choose_servo_cap(design, corners, steered)
         if all(cm_loop(design, c["name"], steered)["margin"] >= CM_MARGIN for c in corners):
             return steered
     raise SizingError(f"no steered share of {STEERED_CHOICES} sink units gives the common-mode loop "
@@ -478,11 +541,13 @@ def sizes(design):
         "nunit": dict(e["nunit"]),
         "punit": dict(e["punit"]),
         "ota": {"tail_units": design.currents["tail_units"], "source_units": SOURCE_UNITS,
-                "fixed_units": design.currents["sink_units"] - design.steered_units,
+                "fixed_units": design.currents["sink_units"] - design.steered_units - SERVO_UNITS,
                 "steered_units": design.steered_units,
                 "ncascode": dict(e["ncascode"]), "pcascode": dict(e["pcascode"])},
         "cmfb": {"tail_units": CMFB_TAIL_UNITS, "sense_units": SENSE_UNITS,
                  "pair": dict(e["cmfb_pair"])},
+        "servo": {"units": SERVO_UNITS, "element_series": SERVO_ELEMENT_SERIES, "tail_series": SERVO_TAIL_SERIES,
+                  "pair": dict(e["servo_pair"]), "cap": dict(e["servo_cap"])},
         "bias": {"iref_na": IREF * 1e9, "ncascode_replica": dict(e["ncascode_replica"]),
                  "sink_replica_units": design.sink_replica_units, "pcascode_units": design.pcascode_units},
         "vcm": {"device": "pfet_01v8", "w": design.divider["w"], "l": design.divider["l"]},
@@ -505,6 +570,8 @@ def evaluate(design, corner):
     low_output, high_output = design.vcm - OUTPUT_PEAK, design.vcm + OUTPUT_PEAK
     tail_vsd = VDD - ota["vs"]
     error = cmfb_pair_point(design, name)
+    servo = servo_point(design, name, fold["fold"])
+    servo_tail = design.entries["punit"]
     headroom = [
         ("tail", tail_vsd, design.saturation("punit", name, UNIT_CURRENT)),
         ("folding sink", fold["fold"], design.saturation("nunit", name, UNIT_CURRENT)),
@@ -514,6 +581,10 @@ def evaluate(design, corner):
          design.saturation("pcascode", name, UNIT_CURRENT, vsb=VDD - top["source_drain"])),
         ("output source", VDD - top["source_drain"], design.saturation("punit", name, UNIT_CURRENT)),
         ("CMFB tail", VDD - error["source"], design.saturation("punit", name, UNIT_CURRENT)),
+        ("CM servo tail", VDD - servo["source"],
+         devices.saturation_voltage("pfet_01v8", name, width=servo_tail["w"], length=servo_tail["l"],
+                                    current=servo["tail"], series=servo_tail["series"] * SERVO_TAIL_SERIES,
+                                    folder=design.folder)),
     ]
     unit = ota["unit"]
     folding = fold_pole(design, name, pair, unit, fold["fold"])
@@ -523,6 +594,7 @@ def evaluate(design, corner):
         "input pair tail": design.currents["tail"],
         "output branches": 2 * SOURCE_UNITS * UNIT_CURRENT,
         "CMFB": CMFB_TAIL_UNITS * UNIT_CURRENT,
+        "CM servo": servo["tail"],
         "bias cell with IREF": BIAS_CURRENT,
         "VCM divider": devices.current_at("pfet_01v8", name, width=design.divider["w"], length=design.divider["l"],
                                           vgs=VDD / 5, vds=VDD / 5, folder=design.folder),
@@ -534,6 +606,7 @@ def evaluate(design, corner):
             noise["feedback"]["resistance"] ** -1 * FEEDBACK_TRANSFER, design.cf),
         "CM loop crossover": cm["crossing"],
         "CMC node": cm["cmc"],
+        "CM servo zero": cm["servo"],
     }
     pcascode = design.point("pcascode", name, UNIT_CURRENT, vds=top["source_drain"] - design.vcm,
                             vsb=VDD - top["source_drain"])
@@ -549,6 +622,8 @@ def evaluate(design, corner):
         ("output source unit", ota["source"], VDD - top["source_drain"]),
         ("CMFB pair, each", error["device"], error["source"] - error["drain"]),
         ("VBNC replica", replica, fold["vbnc"] - fold["fold"]),
+        ("CM servo pair, each", servo["pair"], servo["source"] - servo["gate"]),
+        ("CM servo unit", servo["element"], fold["fold"]),
     ]
     return {"corner": corner, "fold": fold, "top": top, "noise": noise, "headroom": headroom,
             "currents": currents, "iq": sum(currents.values()), "poles": poles, "cm_margin": cm["margin"],

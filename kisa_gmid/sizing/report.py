@@ -35,13 +35,19 @@ def markdown(design, results, command):
         lines.append(f"| {name} | {entry['device']} | {entry['w']:g} | {entry['l']:g} | {entry['m']} |")
     entry = sizes["cmfb"]["pair"]
     lines.append(f"| CMFB pair, each | {entry['device']} | {entry['w']:g} | {entry['l']:g} | {entry['m']} |")
+    entry = sizes["servo"]["pair"]
+    lines.append(f"| CM servo pair, each | {entry['device']} | {entry['w']:g} | {entry['l']:g} | {entry['m']} |")
+    entry = sizes["servo"]["cap"]
+    lines.append(f"| CM servo capacitor | {entry['device']} | {entry['w']:g} | {entry['l']:g} | {entry['m']} fingers |")
     entry = sizes["bias"]["ncascode_replica"]
     lines.append(f"| VBNC replica | {entry['device']} | {entry['w']:g} | {entry['l']:g} | {entry['m']} |")
     entry = sizes["vcm"]
     lines.append(f"| VCM divider diode | {entry['device']} | {entry['w']:g} | {entry['l']:g} | 5 |")
     lines += ["",
               f"The tail is {ota['tail_units']} source units, each folding sink {ota['fixed_units']} fixed and "
-              f"{ota['steered_units']} steered sink units, each output source {ota['source_units']} unit. "
+              f"{ota['steered_units']} steered and {sizes['servo']['units']} servo sink units, each output source "
+              f"{ota['source_units']} unit. The CM servo's tail is {sizes['servo']['tail_series']} source units in "
+              "series. "
               f"The VBNC replica sits on {sizes['bias']['sink_replica_units']} sink units and VBPC comes from "
               f"{sizes['bias']['pcascode_units']} source units in series. Cin is "
               f"{sizes['cap_array']['cin_units']} and Cf {sizes['cap_array']['cf_units']} units of "
@@ -83,10 +89,12 @@ def markdown(design, results, command):
         lines.append(f"| {name} | " + " | ".join(f"{r['poles'][name]:.3g}" for r in results) + " |")
     lines.append("| CM loop margin by hand (deg) | " + " | ".join(f"{r['cm_margin']:.1f}" for r in results) + " |")
     lines.append("")
-    lines.append(f"The CMFB steers {ota['steered_units']} of the {ota['steered_units'] + ota['fixed_units']} "
+    units = ota["steered_units"] + ota["fixed_units"] + sizes["servo"]["units"]
+    lines.append(f"The CMFB steers {ota['steered_units']} of the {units} "
                  "sink units of each side, the most that leave the "
                  f"common-mode loop {lna.CM_MARGIN:g} degrees by hand at every corner, with the CMC node and the "
-                 "folding node as its poles above the crossover.")
+                 "folding node as its poles above the crossover. The CM servo's capacitor has the fewest fingers "
+                 f"that put its zero under {lna.SERVO_ZERO_SHARE:.3g} of the crossover at every corner.")
     lines.append("")
 
     lines += ["## Noise", "",
