@@ -11,7 +11,7 @@ Common settings
 
 Every bench runs with abstol 1e-17 A, gmin 1e-18 S and reltol 1e-5, as signoff/lna.toml sets them for all simulations.
 The decks add vntol 0.1 mV and iteration limits of 1000, without which the operating point of the pseudo-resistor nodes, near 1 PΩ at the cold corners, does not converge.
-The divider taps carry a .nodeset at k/5 of VDD, and GP, GN, OUTP and OUTN at 0.4 VDD.
+The divider taps carry a .nodeset at k/5 of VDD, GP, GN, OUTP and OUTN at 0.4 VDD, and the CM servo's VT at a third of VDD, without which the first operating point needs gmin stepping.
 ``optran 1 1 1 0 0 0`` turns off ngspice's last fallback, the transient operating point, so a failed operating point is an error and voids the run (DR-18).
 IREF takes 1 nA from VDD, as the sizes file states, so all current is drawn from VDD.
 
@@ -111,10 +111,12 @@ THD bench
 benches/thd.sp drives the bridge with a 100 Hz tone whose amplitude gives 0.8 Vpp at the differential output, and benches/thd_post.py prints thd_pct from harmonics 2 to 5 of the last two whole periods.
 It starts from the large-signal steady state of the pseudo-resistor nodes (DR-12).
 Every slow node, the OTA inputs, the inner nodes of the feedback and sense stacks, CMS, the outputs and the proof-mass nodes, takes its initial voltage from a parameter, and Newton passes inside one ngspice session move them until the mean current into each over one period is under 1e-3 of the signal current of Cf.
+The CM servo's VT is held too, at its voltage at the end of the last pass, because with the slow nodes held its integrator has no operating point off its rails.
 The mean currents are the elements' own conduction currents, so they carry a sample's mismatch.
 A pass whose currents already hold only rescales the tone to the measured fundamental.
 kisa_gmid.harmonics resamples the record onto 500 points per period, removes a linear drift, and fails on a tone that leaks between the harmonic bins.
-The document "THD bench, short and long forms" holds the method, the long form that reaches the same state by a long transient, and the comparison of the two.
+The document "THD bench, short and long forms" holds the method, the long form that reaches the same state by a long transient, and the comparison of the two, on the netlist before the CM servo.
+With the servo, ``python3 studies/thd_long/run.py --out build/thd_long/servo short:ss_hot short:ff_hot long:ss_hot:0.5:25 long:ff_hot:0.5:25`` at commit 39ff19d gives 0.4331% and 0.4346% at ss_hot and ff_hot in the short form and 0.4331% and 0.4345% in the long form.
 ``signoff run signoff/lna.toml -D thd=benches/thd_long.sp`` runs the long form in place of the short one.
 
 DR bench
@@ -142,7 +144,7 @@ signoff/lna.toml holds the row at ss_cold and ff_hot with a limit of 1 s, three 
 Figures
 -------
 
-These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 1ecb2ab, on the schematic sized by design/lna.sizes.json.
+These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 39ff19d, on the schematic sized by design/lna.sizes.json.
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +157,17 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
      - ff_cold
      - ff_hot
    * - iq_na
-     - 36.45
-     - 36.32
-     - 36.28
-     - 36.45
-     - 36.54
+     - 36.72
+     - 36.58
+     - 36.57
+     - 36.72
+     - 36.84
    * - vn_uvrms
-     - 11.58
+     - 11.59
      - 9.26
-     - 259.8
+     - 260.2
      - 9.31
-     - 261.3
+     - 261.0
    * - loop pm_deg
      - 87.9
      - 87.5
@@ -179,34 +181,34 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
      - 40.6
      - 33.3
    * - cmloop pm_deg
-     - 60.3
-     - 59.3
-     - 63.9
-     - 61.8
-     - 63.2
+     - 61.5
+     - 60.0
+     - 61.6
+     - 62.4
+     - 61.0
    * - psrr_db
-     - 157.8
-     - 149.7
-     - 92.2
-     - 134.9
-     - 183.8
+     - 151.7
+     - 137.2
+     - 197.1
+     - 136.1
+     - 174.2
    * - hp_corner_hz
-     - 0.014
-     - 0.00040
-     - 12.6
+     - 0.015
+     - 0.00047
+     - 13.2
      - 0.00048
-     - 14.0
+     - 13.7
    * - thd_pct
-     - 0.0039
+     - 0.0038
+     - 0.0034
+     - 0.43
      - 0.0035
-     - 0.41
-     - 0.0035
-     - 0.42
+     - 0.43
    * - dr_db
-     - 74.4
-     - 76.4
-     - 45.6
+     - 74.5
      - 76.6
+     - 45.6
+     - 76.7
      - 45.8
    * - flicker_corner_hz
      - 49.2
@@ -216,12 +218,12 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
      - 34.7
    * - settle_ms
      -
-     - 13256
+     - 24284
      -
      -
-     - 3.0
+     - 26.0
 
-Over 30 mismatch samples at tt, from the same run:
+Over the mismatch samples at tt, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -230,35 +232,40 @@ Over 30 mismatch samples at tt, from the same run:
    * - Row
      - Samples
    * - iq_mc
-     - 34.80 nA to 38.15 nA
+     - 35.07 nA to 38.60 nA
    * - noise_mc
-     - 11.53 µVrms to 12.38 µVrms, 1 over 12 µVrms
+     - 11.49 µVrms to 11.90 µVrms
    * - pm_mc
      - 87.7° to 88.1°
    * - cm_pm_mc
-     - 57.2° to 70.6°
+     - 60.2° to 63.6°
    * - psrr_mc
-     - 81.5 dB to 116.9 dB
+     - 80.4 dB to 110.9 dB
    * - thd_mc
-     - 0.0027% to 0.0091%
+     - 0.0033% to 0.0061%
    * - dr_mc
-     - 73.7 dB to 74.7 dB
+     - 74.2 dB to 74.6 dB
    * - offset
-     - 3σ about the mean from −4.20 mV to 2.85 mV
+     - 3σ about the mean from −4.07 mV to 2.75 mV
    * - cmrr
-     - 63.5 dB to 111.1 dB
+     - 61.1 dB to 116.3 dB
+   * - psrr_mc100, 100 samples
+     - 78.1 dB to 110.9 dB
+   * - thd_mc100, 100 samples
+     - 0.0033% to 0.0061%
 
-In sample 11 the CMFB asks CMS to sit 26 mV under VCM, and the dr bench found its steady state there only once the THD bench's loop stopped taking Newton steps in a pass whose currents already hold.
-The kit draws the threshold mismatch of a device from its own area and its mult parameter, so a unit instance with m=6 mismatches as one device copied six times, and the schematic's sinks and tail mismatch by √6 and √12 more than six and twelve drawn units would.
+In the op and offset benches of the same run the output common mode rests from 10.9 mV under to 13.6 mV over VCM in the 30 samples, and the differential output from −8.9 mV to 29.1 mV.
+The kit draws the threshold mismatch of a device from its own area and its mult parameter, so a unit instance with m=5 mismatches as one device copied five times, and the schematic's sinks and tail mismatch by √5 and √12 more than five and twelve drawn units would.
 
 Run times
 ---------
 
-``signoff run signoff/lna.toml --only spec`` at commit 1ecb2ab took 207 s on eight cores for all benches at five corners and 30 samples.
-In the CI run of commit ff2502d, held to two cores, the spec group took 1041 s and the whole sign-off 1097 s.
-In the eight-core run the median run of one bench at one corner or sample took 0.6 s to 1.5 s for op, offset, loop, cmloop, ac and noise, 5.2 s for thd (18.5 s at most) and 32.3 s for dr (49.0 s at most), and the two power-up runs 5.0 s and 8.4 s, from the files' times in each run's folder.
+``signoff run signoff/lna.toml --only spec`` at commit 39ff19d took 1011 s on eight cores for all benches at five corners, 30 samples and the 100 samples of psrr_mc100 and thd_mc100.
+In that run the median run of one bench at one corner or sample took 2.0 s to 6.6 s for op, offset, loop, cmloop, ac and noise, 14.7 s for thd (93.3 s at most) and 118 s for dr (221 s at most), and the two power-up runs 26.6 s and 31.1 s, from the files' times in each run's folder while eight ran side by side.
+Alone on one core at tt, the same decks took 1.3 s for op, 1.7 s for ac, 2.3 s for noise, 1.8 s for loop, 1.9 s for cmloop and 8.1 s for thd, against 0.9 s, 1.4 s, 1.7 s, 1.2 s, 1.3 s and 4.8 s on the netlist before the CM servo, whose 67 MOS devices more take 184 to 251.
 A signoff run starts ngspice on the header's model files rather than the combined library, so each run loads faster than a standalone deck.
 
-A run of benches/noise.sp at tt at commit 1ecb2ab, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.31 and channel injectors 3.36.
+A run of benches/noise.sp at tt at commit 39ff19d, read by ``python3 benches/noise_post.py --breakdown noise_band.raw``, splits the noise as follows, in µVrms referred to VIN: input pair 7.40, folding sinks with the servo units 5.32, cascodes 2.82, output sources and tail 1.89, junction injectors 5.32 and channel injectors 3.38.
+The servo's own devices give 0.0002, because their noise is common mode.
 At 100 °C the four junction injectors on GP, GN, INP and INN give the hand floor of 4kT G referred through Cseries and Cs within 2%, about 220 µVrms.
 With the feedback generator of three drains the bench total is about 1.2 times that floor, inside the plan's 20%, where the first generator of four drains gave 1.3 times.

@@ -397,13 +397,13 @@ Two changes of the design followed from these benches, one steered sink unit per
    * - DR-5
      - The first schematic steered two of seven sink units per side with no compensation, and the cmloop bench measured 33.8° to 37.5° at the five corners, because the pole of the CMC node near 3.5 kHz lay under the crossing near 4 kHz.
        The sizing now models the loop and steers the most units that leave it 60° by hand, which is one.
-       The cmloop bench measures 59.3° to 63.9° at the corners and 57.2° to 70.6° over 30 samples, so cm_pm and cm_pm_mc are met on the schematic.
+       With the CM servo of DR-29 the cmloop bench measures 60.0° to 62.4° at the corners and 60.2° to 63.6° over 30 samples in the run at commit 39ff19d, so cm_pm and cm_pm_mc are met on the schematic.
    * - DR-12
      - The thd bench finds the steady state inside its own deck, by Newton passes on the mean current into every slow node, and the dr bench takes the same state near its 1% point.
        The document "THD bench, short and long forms" compares it with a long transient from the operating point at ss_hot and ff_hot, where the slow nodes settle within a second.
        Under the full tone the stacks rectify the swing, and the output common mode settles 150 mV to 154 mV under VCM at tt and the cold corners, which is UT ln I0(0.2 V / UT) by hand.
    * - DR-15
-     - With the wells on VCM, THD at 0.8 Vpp is 0.41% at ss_hot and 0.42% at ff_hot, against 4.07% with the wells on the outputs in the review, and the thd row is met at every corner.
+     - With the wells on VCM, THD at 0.8 Vpp is 0.43% at ss_hot and ff_hot in the run at commit 39ff19d, against 4.07% with the wells on the outputs in the review, and the thd row is met at every corner.
        The first schematic, with one gate bias for both kinds of stack, gave 1.82% and 2.25% (DR-20).
    * - DR-16
      - The power-up bench starts the bias cell from 0 V at every corner.
@@ -428,7 +428,7 @@ The benches also found these faults.
        THD was 1.82% and 2.25%, and the dr bench's 1% point fell to 0.21 Vpp and 0.17 Vpp.
      - high
      - The VPR generator has three leaking drains to four replicas, which lowers the stacks' gate drive at every corner, and the sense stacks have a generator of their own (DR-21).
-       THD is now 0.41% and 0.42% at the hot corners and under 0.004% elsewhere, the noise is 11.58 µVrms at tt and 260 µVrms to 261 µVrms hot, and the 1% point lies at 1.07 Vpp to 1.11 Vpp hot.
+       In the run at commit 39ff19d THD is 0.43% at the hot corners and under 0.004% elsewhere, the noise is 11.59 µVrms at tt and 260 µVrms to 261 µVrms hot, and the 1% point lies at 1.07 Vpp to 1.10 Vpp hot.
        The feedback stacks' DC transfer at tt fell from about 0.28 to 0.16 by the offset bench's hand figure, over the 0.1 that the study asks (DR-19).
        Two drains, tried first in a copy with one generator for both stacks, gave 0.34% at ff_hot, but the operating point at ss_cold did not converge.
      - The thd row at every corner.
@@ -442,7 +442,7 @@ The benches also found these faults.
      - high
      - The sense stacks take their gates from lna_psbias, a generator of one replica against eight leaking drains, so they conduct more than the feedback stacks and CMS can sit tens of millivolts under VCM.
        Its eight drains move VCM by 8 mV at ss_hot, where a generator of four replicas and 64 drains moved it by 72 mV.
-       None of the sign-off's 30 samples collapses now, and psrr_mc, thd_mc and dr_mc are met on the schematic.
+       None of the sign-off's 30 samples collapsed after this fix, but 2 of 100 did, which DR-29 mends.
        Two other fixes were tried in copies of the netlist and not kept.
        An error pair whose CMS device is twice the VCM device set CMS about 23 mV over VCM and left none of the 30 runs collapsed, but it lifted the output common mode to 44 mV to 65 mV over VCM and THD to 6.93% at ff_hot.
        A larger steered share widens the range too but lowers the common-mode margin.
@@ -460,12 +460,19 @@ The benches also found these faults.
      - lna:spec:powerup
    * - DR-23
      - At power-up the OTA inputs start at 0 V and charge through the feedback stacks, which takes hours at 0 °C.
-       The CMFB's finite DC gain lets the output common mode follow them by more than 20 mV until 13.3 s at ss_cold, against the row's 1 s.
-       Runs of the same bench through the tests' corner substitution settle in 10.7 s at ff_cold, 0.31 s at tt and 3.3 ms at ss_hot, and at ff_cold the OTA inputs still sit at 0.09 V after 1000 s.
+       With the CM servo of DR-29, CMS sits at VCM from 1 s, but the outputs stay more than 20 mV under it until 24.3 s at ss_cold, against the row's 1 s, held by the charge that the sense capacitors took at power-up, which only the sense stacks move.
+       Runs of the same bench by ``signoff sim`` at the other corners settle in 28.2 s at ff_cold, 79 ms at tt and 28.7 ms at ss_hot, and at ss_cold the OTA inputs still sit at 0.09 V after 1000 s.
        With one generator for both kinds of stack ss_cold took 150.5 s.
      - medium
      - None yet.
-       A reset that holds the OTA inputs and CMS at VCM until the bias cell has started would remove it, and the plan has none.
+       A reset that holds the OTA inputs and CMS at VCM until the bias cell has started would remove it, and step 7 of the plan adds one.
      - The power-up row at ss_cold.
      - 3 (benches)
      - lna:spec:powerup
+   * - DR-29
+     - Two of 100 mismatch samples lost the DC feedback: the outputs' common mode fell under VCM and a feedback stack saturated.
+     - high
+     - A common-mode servo keeps the steered sinks at a fixed unit's current.
+     - psrr_mc100, thd_mc100
+     - 3
+     - none

@@ -26,11 +26,13 @@ Current sources and sinks are built from two kinds of unit, each a series stack 
    * - Input pair
      - pfet_01v8 fingers of 4.5 µm in one n-well on the common source, a tail of source units.
    * - Folding sinks
-     - Per side, sink units on the IREF gate voltage and one steered unit on the CMFB output.
+     - Per side, sink units on the IREF gate voltage, one steered unit on the CMFB output and one servo unit on VT.
    * - Cascodes
      - One nfet_01v8 and one pfet_01v8 per side at 2 nA.
    * - CMFB
-     - MIM sense capacitors and a pseudo-resistor pair onto a sense node CMS, a PMOS error pair against VCM on two source units, and a sink-unit diode that drives the steered sinks.
+     - MIM sense capacitors and a pseudo-resistor pair onto a sense node CMS, a PMOS error pair of four fingers a device against VCM on two source units, and a sink-unit diode that drives the steered sinks.
+   * - CM servo
+     - A PMOS pair that compares the steered sinks' gate voltage CMC with VBN, on a tail of source units in series, into a mirror of sink units, whose output VT charges an nfet gate capacitor to VSS and drives the servo units.
    * - Bias cell
      - IREF of 1 nA into two sink units in series, a source-unit diode for VBP, a cascode replica on triode sink units for VBNC, a source-unit diode chain for VBPC, and the VPR and VPS generators.
    * - VPR generator
@@ -58,6 +60,7 @@ The sizing runs in this order.
 7. The input pair is the width and length, from 8 to 96 fingers in steps of 8 for the common-centroid layout and 0.35 µm to 1.4 µm, that gives the least total noise at the worst of tt and the cold corners.
    The hot corners do not steer the choice, because their junction floor alone is over the noise row.
 8. The CMFB steers the most sink units of each side, of three, two and one, that leave the common-mode loop a phase margin of 60° by hand at every corner.
+   For each share the CM servo's capacitor takes the fewest nfet fingers of 4.5/16 µm that put the servo's zero under a fortieth of the common-mode crossover at every corner.
 
 The equations are sympy expressions in kisa_gmid/sizing/equations.py, turned into functions and evaluated against the table lookups.
 
@@ -91,11 +94,11 @@ The sense capacitors share the output's common-mode swing with the gate of the e
 Half of the error pair's gm turns that into current in the CMC diode, and each steered sink copies it in proportion to its gm against the diode's.
 The loop has its pole at the origin on the output capacitance, which is the load, Cf and the part of the sense capacitor that CMS does not follow.
 The CMC node is its second pole, the diode's gm over the gate capacitance of the diode and both steered sinks, and the folding node is its third.
-The margin by hand is 90° less the phase of those two poles at the crossing.
+The margin by hand is 90° less the phase of those two poles at the crossing, less the lag of the CM servo's zero.
 More steered units give the CMFB more range and DC gain, and they raise the crossing and lower the CMC pole together.
 
 The first schematic steered two units per side, and the cmloop bench measured 33.8° to 37.5° there, because the CMC pole near 3.5 kHz lay below the crossing near 4 kHz.
-The hand model gives 28.4° at tt for that circuit, and 62.6° at tt for one steered unit, where the bench measures 60.3°.
+The hand model gives 28.4° at tt for that circuit, and 61.2° at tt for the drawn one, with one steered unit and the CM servo, where the bench measures 61.5° in the run at commit 39ff19d.
 The sizing asks 60° of its estimate, 5° over the row.
 
 A capacitor from CMS to VSS would have bought more margin, and runs of benches/cmloop.sp gave 67.2° to 72.8° at the five corners with one unit of 50 fF.
@@ -104,10 +107,21 @@ The outputs then sit 0.36 V too high and run to VDD, and only the sense stacks c
 The same capacitor to VCM has no such charge to move, but its coupling into the error pair's VCM input took the margin down to 54.6° at ss_hot.
 CMS therefore carries the sense capacitors and the error device's gate only.
 
+Common-mode servo
+-----------------
+
+The error pair alone corrects a common-mode current error only by moving CMS off VCM, by that error over the pair's transconductance.
+The mismatch of the bias mirrors and the sinks asks tens of millivolts of it, and the feedback and sense stacks cannot follow the outputs that far under VCM (DR-29).
+A servo therefore integrates the steered sinks' gate voltage CMC against VBN, the gate voltage of a fixed sink unit, and drives one sink unit a side from its output VT.
+It settles where the steered units carry a fixed unit's current and the error pair is balanced, so that CMS sits at VCM within the offset of the error pair and the servo.
+Under its zero, gm_servo gm_unit / (2π C_VT gm_steered), the servo's path carries more of the loop than the steered units, where C_VT is the nfet gate capacitor with the gates of both servo units.
+The servo senses CMC on the OTA's side of the cmloop bench's break, so that bench measures the loop with both paths in it.
+The servo's tail is eight source units in series from VBP, which run at about an eighth of a unit, so that the capacitor stays near 1000 µm² of gate.
+
 Report
 ------
 
-build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a tail unit, a sink unit, both cascodes, an output source unit, a CMFB pair device and the VBNC replica, the loop crossover, the folding-node pole, the high-pass corner, the common-mode crossover, the CMC node's pole and the common-mode margin by hand, and the noise budget line by line.
+build/sizing/report.md gives, at every locked corner, the sizes, the current of each branch and the total, the VDS of every current source against its 98% point at the output peaks, the ID, gm/ID, gm, gds and VDS of the input pair, a tail unit, a sink unit, both cascodes, an output source unit, a CMFB pair device, the VBNC replica, a CM servo pair device and a servo unit, the loop crossover, the folding-node pole, the high-pass corner, the common-mode crossover, the CMC node's pole, the CM servo's zero and the common-mode margin by hand, and the noise budget line by line.
 Its last section lists every row that a corner cannot meet, with the figure and the cause.
 
 Limits of the prediction
@@ -115,6 +129,7 @@ Limits of the prediction
 
 The report is a prediction from the tables.
 The op and noise benches measure the schematic, and the comparison at one point is in tests/test_benches.py.
+The CM servo's zero is compared at tt with a run of the cmloop bench that senses the drain currents of a steered unit and a servo unit, in tests/test_loop.py.
 The stack model holds for long devices and leaves out the drain-induced barrier lowering of each device in a stack.
 Against ngspice at tt, it reads the gm of a sink unit about 18% high and its gds about 3.3 times low, so the sink line of the budget is pessimistic.
 The feedback-channel line rests on the pseudo-resistor study's paths and on the generator's design transfer, not on the generator itself.

@@ -5,7 +5,7 @@ Its first block is the capacitively coupled low-noise amplifier (LNA) of the hig
 The tool counts only when an LNA that it sized is laid out, clean in DRC and LVS, and within its specification after extraction over corners and mismatch.
 
 The tool sizes the whole LNA from the specification and the device tables, and the xschem schematic of the LNA takes every size from the sizing's output.
-Its benches measure every row of the specification on the schematic at every corner and over 30 mismatch samples.
+Its benches measure every row of the specification on the schematic at every corner and over 30 mismatch samples, and PSRR and THD over 100.
 The pseudo-resistor cells, the input pair and the capacitor array are laid out from the project's own primitives.
 The layout of the whole LNA comes later.
 
@@ -65,7 +65,7 @@ The sign-off compares the committed copy with the one just built, so copy the ne
 | lna_input_res | PA PB NA NB VSS | the input pair, two stacks of four diode-connected pfet_01v8 elements of 0.42/4 um, each element in its own n-well tied to VSS, p+ guard ring at VSS |
 
 GP and GN are the OTA input gates, the virtual grounds of the amplifier.
-In lna the feedback stacks and the CMFB sense stacks have their wells on VCM and their gates on VPR, and the input stacks hold INP and INN at VSS.
+In lna the feedback stacks and the CMFB sense stacks have their wells on VCM and their gates on VPR and VPS, and the input stacks hold INP and INN at VSS.
 MIM top plates face GP and GN, and bottom plates face the driven nodes.
 IREF takes 1 nA from outside, which the op bench supplies from VDD.
 

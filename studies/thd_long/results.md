@@ -5,7 +5,7 @@ The short form is `benches/thd.sp`, which runs in CI, and the long form is `benc
 Both decks share every line of the circuit and differ only in their title, two parameters of the long run and the part of the control section that reaches the steady state.
 `benches/thd_post.py` reads the raw files of either deck.
 Every run below used `build/netlist/lna.spice` as `make netlist` wrote it from `design/lna.sizes.json` as commit 93e097d last changed it, with the gate-bias generators of the same commit.
-That is the current design, with one steered sink unit per side and no capacitor on CMS other than the two sense capacitors.
+That netlist has one steered sink unit per side, no capacitor on CMS other than the two sense capacitors, and no CM servo (DR-29), which came later.
 The feedback stacks take their gate from VPR, whose generator `lna_prbias` has three leaking nfet drains to four pfet replicas, and the CMFB sense stacks take theirs from VPS, whose generator `lna_psbias` has eight leaking nfet drains to one pfet replica.
 The netlist was the same as one written afresh from that sizes file by `python3 -m kisa_gmid.netlist`, and it did not change during the runs.
 Runs on earlier netlists are not in this record, apart from two sentences under the short form.
