@@ -223,6 +223,8 @@ These are the figures of ``signoff run signoff/lna.toml --only spec`` at commit 
      -
      - 26.0
 
+With the four drawn cells extracted in place of their schematics, the noise row fails at tt, ss_cold and ff_cold.
+
 Over the mismatch samples at tt, from the same run:
 
 .. list-table::

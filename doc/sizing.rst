@@ -96,6 +96,7 @@ The loop has its pole at the origin on the output capacitance, which is the load
 The CMC node is its second pole, the diode's gm over the gate capacitance of the diode and both steered sinks, and the folding node is its third.
 The margin by hand is 90° less the phase of those two poles at the crossing, less the lag of the CM servo's zero.
 More steered units give the CMFB more range and DC gain, and they raise the crossing and lower the CMC pole together.
+The benches measure every row with 1 pF on each output, and a lighter load fails the cm_pm row.
 
 The first schematic steered two units per side, and the cmloop bench measured 33.8° to 37.5° there, because the CMC pole near 3.5 kHz lay below the crossing near 4 kHz.
 The hand model gives 28.4° at tt for that circuit, and 61.2° at tt for the drawn one, with one steered unit and the CM servo, where the bench measures 61.5° in the run at commit 39ff19d.

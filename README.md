@@ -68,6 +68,8 @@ GP and GN are the OTA input gates, the virtual grounds of the amplifier.
 In lna the feedback stacks and the CMFB sense stacks have their wells on VCM and their gates on VPR and VPS, and the input stacks hold INP and INN at VSS.
 MIM top plates face GP and GN, and bottom plates face the driven nodes.
 IREF takes 1 nA from outside, which the op bench supplies from VDD.
+Each output must be loaded with at least 1 pF to VSS.
+With a lighter load the common-mode loop's margin falls under the specification's 55°, and with no load the common-mode loop oscillates.
 
 ## Sign-off status
 
